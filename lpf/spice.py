@@ -1,0 +1,75 @@
+"""Running ngspice decks and reading what they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Simulation interrupted|"
+                   r"doAnalyses: TRAN:  Timestep too small|failed|Fatal", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner and run folder that signoff sets for a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench from signoff") from None
+    return header, netlist, folder, vdd
+
+
+def project_netlist(*names):
+    """The SPICE levels above the leaf cells, as one text to paste into a deck."""
+    return "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in names)
+
+
+def run(deck_text, folder, name, minutes=30):
+    """Write and run one deck in batch mode; any error or a missing output raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    log.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or ERROR.search(text):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimulationError(f"{deck} failed (exit {result.returncode}), log in {log}:\n{tail}")
+    return text
+
+
+def read_table(path, columns):
+    """A wrdata file: pairs of (x, y) columns; returns x and the y of each vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimulationError(f"{path} has shape {data.shape}, expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def measured(text, name):
+    """A value that the deck echoed as 'name = number'; a missing or failed measure raises."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"measure {name} was not printed")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"measure {name} printed {found[-1]!r}") from None

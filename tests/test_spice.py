@@ -1,0 +1,34 @@
+import pytest
+
+from lpf import spice
+
+
+def test_measured_value_is_read():
+    assert spice.measured("x\nf3db = 1.002e+06\n", "f3db") == pytest.approx(1.002e6)
+
+
+def test_missing_measure_fails():
+    with pytest.raises(spice.SimulationError, match="not printed"):
+        spice.measured("f3db = 1e6\n", "gain")
+
+
+def test_failed_measure_fails():
+    with pytest.raises(spice.SimulationError, match="printed"):
+        spice.measured("gain = failed\n", "gain")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="not written"):
+        spice.read_table(tmp_path / "none.txt", 1)
+
+
+def test_table_with_wrong_columns_fails(tmp_path):
+    table = tmp_path / "ac.txt"
+    table.write_text("1 2 1 3\n2 3 2 4\n")
+    with pytest.raises(spice.SimulationError, match="columns"):
+        spice.read_table(table, 1)
+
+
+def test_deck_with_error_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("broken\nr1 a 0 1k\nx1 a b nosuchcell\n.end\n", tmp_path, "broken", minutes=1)

@@ -12,7 +12,8 @@ xcompare ramp vref strobe cmp vdd vss comparator
 xlogic clk rst_n cmp code0 code1 code2 code3 code4 strobe ramp_rst tune_en done vdd vss sar_logic
 
 * REFERENCE DECOUPLING
-xdecap vref vss cap_cmim w=58u l=58u m=1
+* As large as the ramp node, so that the comparator's kickback moves both inputs alike.
+xdecap vref vss cap_cmim w=73u l=73u m=1
 
 * ESTIMATED WIRE LOADS
 * Taken at 0.1 fF/um from the planned floorplan; they stand until extraction.

@@ -7,8 +7,9 @@ ain [clk rst_n cmp] [clk_d rst_n_d cmp_d] sar_logic_in
 .model sar_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
 * TUNING LOGIC
-* signoff replaces $ROOT in the text of a deck. ngspice lowercases sim_args and expands no
-* variable there, so a run by hand needs a link named $root to the project root in its folder.
+* ngspice lowercases sim_args and expands no variable there. signoff replaces $ROOT in a
+* deck's text, and a deck written by a bench script or by hand needs a link named $root to
+* the project root in its run folder. The kit's sg13g2_buf_2 is supplied by the deck.
 asar [clk_d rst_n_d cmp_d] [code4_d code3_d code2_d code1_d code0_d strobe_d ramp_rst_d tune_en_d done_d] sar_logic_rtl
 .model sar_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tune_sar.vvp"] delay=0.1n
 
@@ -28,7 +29,3 @@ xramp_rst ramp_rst ramp_rst_a vdd vss sg13g2_buf_2
 xtune_en tune_en tune_en_a vdd vss sg13g2_buf_2
 xdone done done_a vdd vss sg13g2_buf_2
 .ends sar_logic
-
-* The kit's .spiceinit puts this file on the sourcepath for runs by hand. signoff drops the
-* line and supplies the cells itself.
-.include sg13g2_stdcell.spice

@@ -33,7 +33,7 @@ C {lab_pin.sym} 380 160 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} 420 130 0 1 {name=l14 lab=tail}
 C {lab_pin.sym} 420 190 0 1 {name=l15 lab=dinp}
 C {lab_pin.sym} 420 160 0 1 {name=l16 lab=tail}
-T {L 1u at 0.35 V, WL 16 um2 for 0.8 mV sigma} 460 150 0 0 0.2 0.2 {}
+T {L 1u at 0.35 V, WL 16 um2 gives 0.8 mV pair sigma} 460 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 160 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 160 0 0 {name=l17 lab=inn}
 C {lab_pin.sym} 660 130 0 1 {name=l18 lab=tail}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 880 160 0 0 {name=l37 lab=clkb}
 C {lab_pin.sym} 920 130 0 1 {name=l38 lab=dinp}
 C {lab_pin.sym} 920 190 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 920 160 0 1 {name=l40 lab=vss}
-T {minimum, resets in 62 ns} 960 150 0 0 0.2 0.2 {}
+T {minimum, reset time not critical} 960 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 160 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 160 0 0 {name=l41 lab=clkb}
 C {lab_pin.sym} 1140 130 0 1 {name=l42 lab=dinn}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 880 320 0 0 {name=l45 lab=clkb}
 C {lab_pin.sym} 920 290 0 1 {name=l46 lab=outn}
 C {lab_pin.sym} 920 350 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 320 0 1 {name=l48 lab=vss}
-T {minimum, resets in 62 ns} 960 310 0 0 0.2 0.2 {}
+T {minimum, reset time not critical} 960 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 320 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 320 0 0 {name=l49 lab=clkb}
 C {lab_pin.sym} 1140 290 0 1 {name=l50 lab=outp}

@@ -24,7 +24,13 @@ class Calibration:
 
 
 def deck_head(title, *levels):
-    header, netlist, _, _ = spice.environment()
+    header, netlist, folder, _ = spice.environment()
+
+    # d_cosim opens its sim_args lowercased and unexpanded, so $ROOT is reached
+    # through a link of that name in the run folder.
+    link = folder / "$root"
+    if not link.is_symlink():
+        link.symlink_to(spice.ROOT)
     return "\n".join([
         title,
         f".include {header}",
@@ -41,7 +47,7 @@ def filter_bench(vdd, code_sources=True):
         "rsupply vdd_src vdd 0.05",
         "vrefsrc vref_src 0 dc 0.35",
         "rref vref_src vref 1k",
-        "xdecap vref 0 cap_cmim w=58u l=58u m=1",
+        "xdecap vref 0 cap_cmim w=73u l=73u m=1",
         "vinp in_p 0 dc 0.35 ac 0.5",
         "vinn in_n 0 dc 0.35 ac -0.5",
         "rinp in_p inp 100",

@@ -14,6 +14,10 @@ OMEGA_P = 2 * np.pi * CUTOFF_HZ * EDGE_OVER_CUTOFF
 C_NOM = 8e-12
 UNIT_CAP = C_NOM / 32
 
+# Time constants of INT2 and INT3 against the ideal ladder, set for the OTA's
+# finite bandwidth from the filter AC at typical.
+PREDISTORTION = (1.0, 0.9936, 0.9936, 1.0)
+
 # RPPD
 SHEET_OHM = 260.0
 CONTACT_OHM_M = 70e-6                     # head resistance times width
@@ -48,7 +52,7 @@ def swing_scale(freq_hz=np.logspace(4, 7, 3001)):
     return peaks[3] / peaks / output_dc
 
 
-def coupling_ohms(scale=None, c=C_NOM, omega=OMEGA_P):
+def coupling_ohms(scale=None, c=C_NOM, omega=OMEGA_P, predistortion=PREDISTORTION):
     """Resistor from state j into integrator k, as a dict {(k, j): ohms}; j = -1 is the input.
 
     A scaled state x'_k = s_k x_k turns the conductance c * a_kj into c * a_kj * s_k / s_j.
@@ -58,10 +62,10 @@ def coupling_ohms(scale=None, c=C_NOM, omega=OMEGA_P):
     ohms = {}
     for k in range(4):
         if b[k]:
-            ohms[(k, -1)] = 1 / (c * b[k] * scale[k])
+            ohms[(k, -1)] = predistortion[k] / (c * b[k] * scale[k])
         for j in range(4):
             if a[k, j]:
-                ohms[(k, j)] = 1 / (c * abs(a[k, j]) * scale[k] / scale[j])
+                ohms[(k, j)] = predistortion[k] / (c * abs(a[k, j]) * scale[k] / scale[j])
     return ohms
 
 

@@ -8,8 +8,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-ERROR = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Simulation interrupted|"
-                   r"doAnalyses: TRAN:  Timestep too small|failed|Fatal", re.MULTILINE)
+# ngspice tries gmin and source stepping in turn, and warns when one fails. Only
+# a failed last resort matters, because the operating point then silently
+# becomes a transient one.
+ERROR = re.compile(r"^(Error|ERROR)\b|aborted|interrupted|[Tt]imestep too small|[Ff]atal|"
+                   r"[Ss]ource stepping failed|solution failed|no convergence", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):

@@ -32,3 +32,12 @@ def test_table_with_wrong_columns_fails(tmp_path):
 def test_deck_with_error_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("broken\nr1 a 0 1k\nx1 a b nosuchcell\n.end\n", tmp_path, "broken", minutes=1)
+
+
+def test_stepping_warnings_are_not_errors():
+    log = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    assert not spice.ERROR.search(log)
+
+
+def test_failed_operating_point_is_an_error():
+    assert spice.ERROR.search("Warning: True gmin stepping failed\nWarning: source stepping failed\n")

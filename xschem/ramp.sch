@@ -139,10 +139,10 @@ C {lab_pin.sym} 820 1320 0 1 {name=l80 sig_type=std_logic lab=out_cascode}
 C {lab_pin.sym} 820 1380 0 1 {name=l81 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 820 1350 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {matches M18} 870 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=R1 w=1e-6 l=243e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=R1 w=1e-6 l=241.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1570 0 1 {name=l83 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 420 1630 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {Rref 62.5 kOhm, trim l at typical} 470 1590 0 0 0.2 0.2 {}
+T {Rref, l trimmed at typical so the search rounds to the filter's nearest code} 470 1590 0 0 0.2 0.2 {}
 T {RESET} 1200 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=M21 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1350 0 0 {name=l85 sig_type=std_logic lab=rst}

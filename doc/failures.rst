@@ -70,3 +70,39 @@ Current drawn with en low
 Ramp loop margin lost to a larger amplifier
    Widening the input pair and lengthening the loads for offset lowered the inner poles and left 36 to 45 degrees
    at fast. The loads went back to 1 um / 8 um and the compensation capacitor grew to 75 um square (57 degrees).
+
+Comparator and tuning logic
+---------------------------
+
+Comparator kickback on vref
+   With 2 pF on vref the input pair's kick at the strobe edge moved vref more than the 8 pF ramp node, by over
+   10 mV, and the loop returned 12 where 14 was right. vref is now decoupled with about 8 pF, as large as the
+   ramp node.
+
+Hysteresis from the latch load
+   The NOR latch loaded the two StrongARM outputs differently depending on its stored state, which gave 2.7 mV of
+   hysteresis at fast. A two-inverter buffer now sits on each StrongARM output, and both reset to one state every
+   cycle (0.33 mV, the resolution of that test).
+
+Unknown band of the input bridge
+   A gap between in_low and in_high of an adc_bridge gives an unknown on clk, which Icarus counts as two rising
+   edges. Both thresholds are set to vdd/2.
+
+Comparator offset over budget
+   Larger latch devices raised the offset sigma (5.6 mV with both cross-coupled pairs at 8u/1u), so the latch went
+   back to 4u/0.5u. The offset sigma is still about 1.9 mV in ten hand-run mismatch samples against a 1.6 mV
+   budget. It stays listed in signoff/pending.
+
+Whole circuit
+-------------
+
+Logic image not found by d_cosim
+   ngspice lowercases the sim_args of d_cosim and expands no variable in it, so a deck written by a bench script
+   could not open the compiled tune_sar. Every such deck now reaches the project through a link named $root in its
+   run folder, which matches the lowercased path whatever the case of the real one.
+
+Operating point lost with a wave on the supply
+   At slow the calibration with the 10 MHz square on the supply failed every operating-point method and fell back
+   to a transient operating point, while the quiet run of the same circuit converged. Every calibration now starts
+   from zero with the supply up (uic), as at power-up, so the quiet and the noisy runs start alike and no latch is
+   left undecided by a failed operating point.

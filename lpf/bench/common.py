@@ -90,7 +90,13 @@ def cutoffs(responses):
 
 
 def calibrate(folder, vdd, name="calibrate", supply_wave="", stop_us=None):
-    """Transient of the whole circuit from reset release to a held code."""
+    """Transient of the whole circuit from reset release to a held code.
+
+    Every node starts at zero with the supply already up, a power-up that the
+    bias start-up and the 64-clock wait must ride out. An operating point would
+    leave the comparator latch undecided and, with a wave on the supply, did not
+    always converge.
+    """
     done_us = RESET_RELEASE_US + CALIBRATION_CLOCKS * CLOCK_NS * 1e-3
     stop_us = stop_us or done_us + 1.0
     read_us = stop_us - 0.05
@@ -112,7 +118,7 @@ cloadn outn 0 1p
 rload outp outn 100k
 .control
 set num_threads=1
-tran 0.5n {stop_us}u
+tran 0.5n {stop_us}u uic
 meas tran idd_off avg i(vsupply) from={done_us + 0.3}u to={stop_us}u
 meas tran done_v find v(done) at={read_us}u
 meas tran strobe_at when v(xdut.strobe)={vdd / 2} rise=1

@@ -9,7 +9,7 @@ EDGE_NS = 2.0
 
 def square(vdd, delay_ns):
     high = PERIOD_NS / 2 - EDGE_NS
-    return f"pulse({vdd - 0.025} {vdd + 0.025} {delay_ns:.3f}n {EDGE_NS}n {EDGE_NS}n {high}n {PERIOD_NS}n)"
+    return f"pulse({vdd - 0.025:.4f} {vdd + 0.025:.4f} {delay_ns:.3f}n {EDGE_NS}n {EDGE_NS}n {high}n {PERIOD_NS}n)"
 
 
 def run():

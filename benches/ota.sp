@@ -12,12 +12,12 @@ vlow low 0 dc 0
 * Resistors come in from INT2 and INT4 and the outputs feed both of their
 * virtual grounds. Every far end sits on the 0.35 V bench node.
 .subckt slot gp gn op on far vss
-xr32p far gp vss rppd w=1u l=127.37u b=0 m=1
-xr32n far gn vss rppd w=1u l=127.37u b=0 m=1
-xr34p far gp vss rppd w=1u l=187.35u b=0 m=1
-xr34n far gn vss rppd w=1u l=187.35u b=0 m=1
-xr23p op far vss rppd w=1u l=156.23u b=0 m=1
-xr23n on far vss rppd w=1u l=156.23u b=0 m=1
+xr32p far gp vss rppd w=1u l=126.55u b=0 m=1
+xr32n far gn vss rppd w=1u l=126.55u b=0 m=1
+xr34p far gp vss rppd w=1u l=186.15u b=0 m=1
+xr34n far gn vss rppd w=1u l=186.15u b=0 m=1
+xr23p op far vss rppd w=1u l=155.23u b=0 m=1
+xr23n on far vss rppd w=1u l=155.23u b=0 m=1
 xr43p op far vss rppd w=1u l=74.88u b=0 m=1
 xr43n on far vss rppd w=1u l=74.88u b=0 m=1
 cwgp gp vss 20f

@@ -35,7 +35,7 @@ every figure.
 | cutoff after calibration, stretch | 0.96 to 1.04 MHz | 1.011 MHz | slow_cold |
 | cutoff under mismatch, 5 samples | 0.93 to 1.07 MHz | 1.020 MHz | typ sample 1 |
 | code against the nearest code | at most 1 LSB | 0 LSB | every corner |
-| code shift with 50 mVpp on the supply | at most 1 LSB | 0 LSB | typ, slow_cold, fast |
+| code shift with 50 mVpp on the supply | at most 1 LSB | 0 LSB | every corner |
 | supply current, tuning off | at most 10 mA | 4.40 mA | typ |
 | attenuation at 2.5 MHz | at least 36 dB | 40.3 dB | slow_cold |
 | passband ripple to 0.8 MHz | at most 1.5 dB | 0.67 dB | slow |
@@ -50,8 +50,8 @@ every figure.
 The calibrated codes are 16 at typ, 10 at slow and slow_cold and 24 at fast, each equal to the code whose cutoff is
 nearest 1.00 MHz. Output noise from .noise, 10 kHz to 10 MHz, is 107 to 147 uVrms differential (reported, with no
 limit). The model, the logic bench, the flow, the layout and the planted faults are not built yet, and their rows
-stand in [signoff/pending](signoff/pending) with the reason. The whole run takes about 9 minutes on 8 cores (69 CPU
-minutes). One calibration at typ took 85 CPU seconds, and the whole tune bench at one corner about 100.
+stand in [signoff/pending](signoff/pending) with the reason. The whole run took 9 minutes 49 seconds on 8 cores (72 CPU
+minutes) from a clean clone. One calibration at typ took 85 CPU seconds, and the whole tune bench at one corner about 100.
 
 ## Sign-off
 

@@ -3,8 +3,6 @@
 import sys
 from dataclasses import dataclass
 
-import numpy as np
-
 from lpf import measure, spice
 
 CLOCK_NS = 62.5
@@ -20,7 +18,6 @@ class Calibration:
     done: bool
     idd_off_ma: float
     first_strobe_s: float
-    text: str
 
 
 def deck_head(title, *levels):
@@ -40,10 +37,10 @@ def deck_head(title, *levels):
     ])
 
 
-def filter_bench(vdd, code_sources=True):
+def filter_bench(vdd):
     """The filter with its bias, driven differentially through 100 ohm a side and loaded as specified."""
     lines = [
-        "vdd_src vdd_src 0 dc {vdd} ac 0".format(vdd=vdd),
+        f"vdd_src vdd_src 0 dc {vdd} ac 0",
         "rsupply vdd_src vdd 0.05",
         "vrefsrc vref_src 0 dc 0.35",
         "rref vref_src vref 1k",
@@ -59,9 +56,8 @@ def filter_bench(vdd, code_sources=True):
         "cloadn outn 0 1p",
         "rload outp outn 100k",
     ]
-    if code_sources:
-        for bit in range(5):
-            lines += [f"vb{bit} b{bit}_src 0 dc 0", f"rb{bit} b{bit}_src b{bit} 100"]
+    for bit in range(5):
+        lines += [f"vb{bit} b{bit}_src 0 dc 0", f"rb{bit} b{bit}_src b{bit} 100"]
     return "\n".join(lines) + "\n"
 
 
@@ -123,10 +119,6 @@ meas tran idd_off avg i(vsupply) from={done_us + 0.3}u to={stop_us}u
 meas tran done_v find v(done) at={read_us}u
 meas tran strobe_at when v(xdut.strobe)={vdd / 2} rise=1
 """ + "\n".join(f"meas tran code{bit}_v find v(code{bit}) at={read_us}u" for bit in range(5)) + """
-echo "idd_off = $&idd_off"
-echo "done_v = $&done_v"
-echo "strobe_at = $&strobe_at"
-""" + "\n".join(f'echo "code{bit}_v = $&code{bit}_v"' for bit in range(5)) + """
 .endc
 .end
 """
@@ -137,7 +129,6 @@ echo "strobe_at = $&strobe_at"
         done=spice.measured(text, "done_v") > vdd / 2,
         idd_off_ma=-spice.measured(text, "idd_off") * 1e3,
         first_strobe_s=spice.measured(text, "strobe_at"),
-        text=text,
     )
 
 

@@ -50,7 +50,7 @@ every figure.
 The calibrated codes are 16 at typ, 10 at slow and slow_cold and 24 at fast, each equal to the code whose cutoff is
 nearest 1.00 MHz. Output noise from .noise, 10 kHz to 10 MHz, is 107 to 147 uVrms differential (reported, with no
 limit). The model, the logic bench, the flow, the layout and the planted faults are not built yet, and their rows
-stand in [signoff/pending](signoff/pending) with the reason. The whole run took 9 minutes 49 seconds on 8 cores (72 CPU
+stand in [signoff/pending](signoff/pending) with the reason. The whole run took 9 minutes on 8 cores (68 CPU
 minutes) from a clean clone. One calibration at typ took 85 CPU seconds, and the whole tune bench at one corner about 100.
 
 ## Sign-off

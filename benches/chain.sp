@@ -36,7 +36,6 @@ tran 2n 30u 21.9u
 meas tran done_v find v(done) at=29.9u
 let codev = (v(code0) gt 0.6) + 2*(v(code1) gt 0.6) + 4*(v(code2) gt 0.6) + 8*(v(code3) gt 0.6) + 16*(v(code4) gt 0.6)
 meas tran code find codev at=29.9u
-echo "code = $&code"
 wrdata chain.txt v(outp)-v(outn)
 .endc
 .end

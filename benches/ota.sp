@@ -1,21 +1,54 @@
-integrator loop gains in the INT3 slot, codes 0 and 31
+integrator loop gains in every ladder slot, codes 0 and 31
 .include $ROOT/spice/integrator.spice
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
-vrefsrc vref_src 0 dc 0.35 ac 0
+vrefsrc vref_src 0 dc 0.35 ac {cmv}
 rref vref_src vref 1k
 vfar far 0 dc 0.35
 vlow low 0 dc 0
+.param dmv=0 dmi=0 cmv=0
 
-* INT3 SLOT LOAD
-* Resistors come in from INT2 and INT4 and the outputs feed both of their
-* virtual grounds. Every far end sits on the 0.35 V bench node.
-.subckt slot gp gn op on far vss
+* SLOT LOADS
+* Each slot carries its ladder resistors and wire loads as in the filter. The
+* far end of every resistor to another integrator sits on the 0.35 V bench
+* node, and the output side of each slot hangs on the bank tops, behind the
+* loop break, so that the probes see every path.
+.subckt slot1 gp gn op on far vss
+xrinp far gp vss rppd w=1u l=97.77u b=0 m=1
+xrinn far gn vss rppd w=1u l=97.77u b=0 m=1
+xr11p op gn vss rppd w=1u l=140.26u b=0 m=1
+xr11n on gp vss rppd w=1u l=140.26u b=0 m=1
+xr12p far gn vss rppd w=1u l=100.03u b=0 m=1
+xr12n far gp vss rppd w=1u l=100.03u b=0 m=1
+xr21p op far vss rppd w=1u l=139.42u b=0 m=1
+xr21n on far vss rppd w=1u l=139.42u b=0 m=1
+cwgp gp vss 20f
+cwgn gn vss 20f
+cwop op vss 40f
+cwon on vss 40f
+.ends slot1
+
+.subckt slot2 gp gn op on far vss
+xr21p far gp vss rppd w=1u l=139.42u b=0 m=1
+xr21n far gn vss rppd w=1u l=139.42u b=0 m=1
+xr23p far gn vss rppd w=1u l=155.23u b=0 m=1
+xr23n far gp vss rppd w=1u l=155.23u b=0 m=1
+xr12p op far vss rppd w=1u l=100.03u b=0 m=1
+xr12n on far vss rppd w=1u l=100.03u b=0 m=1
+xr32p op far vss rppd w=1u l=126.55u b=0 m=1
+xr32n on far vss rppd w=1u l=126.55u b=0 m=1
+cwgp gp vss 20f
+cwgn gn vss 20f
+cwop op vss 40f
+cwon on vss 40f
+.ends slot2
+
+.subckt slot3 gp gn op on far vss
 xr32p far gp vss rppd w=1u l=126.55u b=0 m=1
 xr32n far gn vss rppd w=1u l=126.55u b=0 m=1
-xr34p far gp vss rppd w=1u l=186.15u b=0 m=1
-xr34n far gn vss rppd w=1u l=186.15u b=0 m=1
+xr34p far gn vss rppd w=1u l=186.15u b=0 m=1
+xr34n far gp vss rppd w=1u l=186.15u b=0 m=1
 xr23p op far vss rppd w=1u l=155.23u b=0 m=1
 xr23n on far vss rppd w=1u l=155.23u b=0 m=1
 xr43p op far vss rppd w=1u l=74.88u b=0 m=1
@@ -24,51 +57,148 @@ cwgp gp vss 20f
 cwgn gn vss 20f
 cwop op vss 40f
 cwon on vss 40f
-.ends slot
+.ends slot3
 
-* INTEGRATORS AT CODE 0 AND CODE 31
-xint0 g0p g0n o0p o0n vref ib0 low low low low low vdd 0 integrator
-xload0 g0p g0n o0p o0n far 0 slot
-ibias0 ib0 0 dc 10u
-xint31 g31p g31n o31p o31n vref ib31 vdd vdd vdd vdd vdd vdd 0 integrator
-xload31 g31p g31n o31p o31n far 0 slot
-ibias31 ib31 0 dc 10u
+* INT4 also drives the filter's output load, 1 pF a side and 100 kOhm.
+.subckt slot4 gp gn op on far vss
+xr43p far gp vss rppd w=1u l=74.88u b=0 m=1
+xr43n far gn vss rppd w=1u l=74.88u b=0 m=1
+xr44p op gn vss rppd w=1u l=140.27u b=0 m=1
+xr44n on gp vss rppd w=1u l=140.27u b=0 m=1
+xr34p op far vss rppd w=1u l=186.15u b=0 m=1
+xr34n on far vss rppd w=1u l=186.15u b=0 m=1
+cloadp op vss 1p
+cloadn on vss 1p
+rload op on 100k
+cwgp gp vss 20f
+cwgn gn vss 20f
+cwop op vss 40f
+cwon on vss 40f
+.ends slot4
 
-* OPENED COPIES FOR THE DIFFERENTIAL LOOP
-* The integrator is rebuilt from its ota and banks so that Tian probes can
-* sit between the OTA outputs and the bank tops. The CMFB sense stays inside
-* the ota, so the common-mode loop is taken on xint0 and xint31 instead.
-xota0 h0p h0n a0p a0n vref ih0 vdd 0 ota
-vz0p k0p a0p dc 0 ac 0
-vz0n k0n a0n dc 0 ac 0
-ii0p 0 k0p dc 0 ac 0
-ii0n 0 k0n dc 0 ac 0
-xbank0p k0p h0n low low low low low 0 bank
-xbank0n k0n h0p low low low low low 0 bank
-xloadh0 h0p h0n k0p k0n far 0 slot
-ibiash0 ih0 0 dc 10u
+* BIAS
+* One bias cell feeds the four integrators of each code, as on the chip.
+xbias0 vdd 0 ib1c0 ib2c0 ib3c0 ib4c0 ibr0 bias
+xbias31 vdd 0 ib1c31 ib2c31 ib3c31 ib4c31 ibr31 bias
+vramp0 vdd ibr0 dc 0
+vramp31 vdd ibr31 dc 0
 
-xota31 h31p h31n a31p a31n vref ih31 vdd 0 ota
-vz31p k31p a31p dc 0 ac 0
-vz31n k31n a31n dc 0 ac 0
-ii31p 0 k31p dc 0 ac 0
-ii31n 0 k31n dc 0 ac 0
-xbank31p k31p h31n vdd vdd vdd vdd vdd 0 bank
-xbank31n k31n h31p vdd vdd vdd vdd vdd 0 bank
-xloadh31 h31p h31n k31p k31n far 0 slot
-ibiash31 ih31 0 dc 10u
+* OPENED INTEGRATORS
+* Every slot at code 0 and code 31, each opened by a Tian probe between its OTA
+* outputs (a) and its bank tops (k). The injections are set by the parameters
+* dmv, dmi and cmv, one analysis each.
 
+x1c0 g1c0p g1c0n a1c0p a1c0n k1c0p k1c0n vref ib1c0 low low low low low vdd 0 integrator
+vz1c0p k1c0p a1c0p dc 0 ac {dmv}
+vz1c0n k1c0n a1c0n dc 0 ac {dmv} 180
+ii1c0p 0 k1c0p dc 0 ac {dmi}
+ii1c0n 0 k1c0n dc 0 ac {dmi} 180
+xs1c0 g1c0p g1c0n k1c0p k1c0n far 0 slot1
+
+x1c31 g1c31p g1c31n a1c31p a1c31n k1c31p k1c31n vref ib1c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz1c31p k1c31p a1c31p dc 0 ac {dmv}
+vz1c31n k1c31n a1c31n dc 0 ac {dmv} 180
+ii1c31p 0 k1c31p dc 0 ac {dmi}
+ii1c31n 0 k1c31n dc 0 ac {dmi} 180
+xs1c31 g1c31p g1c31n k1c31p k1c31n far 0 slot1
+
+x2c0 g2c0p g2c0n a2c0p a2c0n k2c0p k2c0n vref ib2c0 low low low low low vdd 0 integrator
+vz2c0p k2c0p a2c0p dc 0 ac {dmv}
+vz2c0n k2c0n a2c0n dc 0 ac {dmv} 180
+ii2c0p 0 k2c0p dc 0 ac {dmi}
+ii2c0n 0 k2c0n dc 0 ac {dmi} 180
+xs2c0 g2c0p g2c0n k2c0p k2c0n far 0 slot2
+
+x2c31 g2c31p g2c31n a2c31p a2c31n k2c31p k2c31n vref ib2c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz2c31p k2c31p a2c31p dc 0 ac {dmv}
+vz2c31n k2c31n a2c31n dc 0 ac {dmv} 180
+ii2c31p 0 k2c31p dc 0 ac {dmi}
+ii2c31n 0 k2c31n dc 0 ac {dmi} 180
+xs2c31 g2c31p g2c31n k2c31p k2c31n far 0 slot2
+
+x3c0 g3c0p g3c0n a3c0p a3c0n k3c0p k3c0n vref ib3c0 low low low low low vdd 0 integrator
+vz3c0p k3c0p a3c0p dc 0 ac {dmv}
+vz3c0n k3c0n a3c0n dc 0 ac {dmv} 180
+ii3c0p 0 k3c0p dc 0 ac {dmi}
+ii3c0n 0 k3c0n dc 0 ac {dmi} 180
+xs3c0 g3c0p g3c0n k3c0p k3c0n far 0 slot3
+
+x3c31 g3c31p g3c31n a3c31p a3c31n k3c31p k3c31n vref ib3c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz3c31p k3c31p a3c31p dc 0 ac {dmv}
+vz3c31n k3c31n a3c31n dc 0 ac {dmv} 180
+ii3c31p 0 k3c31p dc 0 ac {dmi}
+ii3c31n 0 k3c31n dc 0 ac {dmi} 180
+xs3c31 g3c31p g3c31n k3c31p k3c31n far 0 slot3
+
+x4c0 g4c0p g4c0n a4c0p a4c0n k4c0p k4c0n vref ib4c0 low low low low low vdd 0 integrator
+vz4c0p k4c0p a4c0p dc 0 ac {dmv}
+vz4c0n k4c0n a4c0n dc 0 ac {dmv} 180
+ii4c0p 0 k4c0p dc 0 ac {dmi}
+ii4c0n 0 k4c0n dc 0 ac {dmi} 180
+xs4c0 g4c0p g4c0n k4c0p k4c0n far 0 slot4
+
+x4c31 g4c31p g4c31n a4c31p a4c31n k4c31p k4c31n vref ib4c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz4c31p k4c31p a4c31p dc 0 ac {dmv}
+vz4c31n k4c31n a4c31n dc 0 ac {dmv} 180
+ii4c31p 0 k4c31p dc 0 ac {dmi}
+ii4c31n 0 k4c31n dc 0 ac {dmi} 180
+xs4c31 g4c31p g4c31n k4c31p k4c31n far 0 slot4
+
+* TIAN'S DOUBLE INJECTION, THEN THE REFERENCE
+* The common-mode loop is taken by voltage injection at the CMFB reference
+* gate, which equals an injection at the sense gate while the CMFB pair rejects
+* its own common mode, so it reads low where the CMFB tail is soft.
 .control
 set num_threads=1
 op
 
 * HEADROOM AND CURRENT
-let tail_vsd_v = v(vdd) - max(v(xint0.xota.tail), v(xint31.xota.tail))
-let cmfb_tail_vsd_v = v(vdd) - max(max(v(xint0.xota.cmtail), v(xint0.xota.reftail)), max(v(xint31.xota.cmtail), v(xint31.xota.reftail)))
-let cascode_vds_v = min(v(xint0.xota.firstp) - v(xint0.xota.loadp), v(xint31.xota.firstp) - v(xint31.xota.loadp))
-let load_vds_v = min(min(v(xint0.xota.loadp), v(xint31.xota.loadp)), v(vdd) - max(v(o0p), v(o31p)))
-let ota_idd_ma = -i(vsupply) / 4 * 1000
-let cm_offset_mv = ((v(o0p) + v(o0n)) / 2 - v(vref)) * 1000
+let tail_vsd_v = 10
+let cmfb_tail_vsd_v = 10
+let cascode_vds_v = 10
+let load_vds_v = 10
+let cm_offset_mv = 0
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x1c0.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x1c0.xota.cmtail), v(x1c0.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x1c0.xota.firstp) - v(x1c0.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x1c0.xota.loadp), v(vdd) - v(a1c0p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a1c0p) + v(a1c0n)) / 2 - v(vref)) * 1000)
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x1c31.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x1c31.xota.cmtail), v(x1c31.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x1c31.xota.firstp) - v(x1c31.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x1c31.xota.loadp), v(vdd) - v(a1c31p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a1c31p) + v(a1c31n)) / 2 - v(vref)) * 1000)
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x2c0.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x2c0.xota.cmtail), v(x2c0.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x2c0.xota.firstp) - v(x2c0.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x2c0.xota.loadp), v(vdd) - v(a2c0p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a2c0p) + v(a2c0n)) / 2 - v(vref)) * 1000)
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x2c31.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x2c31.xota.cmtail), v(x2c31.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x2c31.xota.firstp) - v(x2c31.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x2c31.xota.loadp), v(vdd) - v(a2c31p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a2c31p) + v(a2c31n)) / 2 - v(vref)) * 1000)
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x3c0.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x3c0.xota.cmtail), v(x3c0.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x3c0.xota.firstp) - v(x3c0.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x3c0.xota.loadp), v(vdd) - v(a3c0p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a3c0p) + v(a3c0n)) / 2 - v(vref)) * 1000)
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x3c31.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x3c31.xota.cmtail), v(x3c31.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x3c31.xota.firstp) - v(x3c31.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x3c31.xota.loadp), v(vdd) - v(a3c31p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a3c31p) + v(a3c31n)) / 2 - v(vref)) * 1000)
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x4c0.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x4c0.xota.cmtail), v(x4c0.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x4c0.xota.firstp) - v(x4c0.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x4c0.xota.loadp), v(vdd) - v(a4c0p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a4c0p) + v(a4c0n)) / 2 - v(vref)) * 1000)
+let tail_vsd_v = min(tail_vsd_v, v(vdd) - v(x4c31.xota.tail))
+let cmfb_tail_vsd_v = min(cmfb_tail_vsd_v, v(vdd) - max(v(x4c31.xota.cmtail), v(x4c31.xota.reftail)))
+let cascode_vds_v = min(cascode_vds_v, v(x4c31.xota.firstp) - v(x4c31.xota.loadp))
+let load_vds_v = min(load_vds_v, min(v(x4c31.xota.loadp), v(vdd) - v(a4c31p)))
+let cm_offset_mv = max(cm_offset_mv, abs((v(a4c31p) + v(a4c31n)) / 2 - v(vref)) * 1000)
+let ota_idd_ma = -i(vsupply) / 8 * 1000
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "cmfb_tail_vsd_v = $&cmfb_tail_vsd_v"
 echo "cascode_vds_v = $&cascode_vds_v"
@@ -76,93 +206,77 @@ echo "load_vds_v = $&load_vds_v"
 echo "ota_idd_ma = $&ota_idd_ma"
 echo "cm_offset_mv = $&cm_offset_mv"
 
-* VOLTAGE INJECTION, DIFFERENTIAL
-alter @vz0p[acmag] = 0.5
-alter @vz0n[acmag] = 0.5
-alter @vz0n[acphase] = 180
-alter @vz31p[acmag] = 0.5
-alter @vz31n[acmag] = 0.5
-alter @vz31n[acphase] = 180
+alterparam dmv=0.5
+reset
 ac dec 40 1k 10g
-
-* CURRENT INJECTION, DIFFERENTIAL
-alter @vz0p[acmag] = 0
-alter @vz0n[acmag] = 0
-alter @vz31p[acmag] = 0
-alter @vz31n[acmag] = 0
-alter @ii0p[acmag] = 0.5
-alter @ii0n[acmag] = 0.5
-alter @ii0n[acphase] = 180
-alter @ii31p[acmag] = 0.5
-alter @ii31n[acmag] = 0.5
-alter @ii31n[acphase] = 180
+alterparam dmv=0
+alterparam dmi=0.5
+reset
 ac dec 40 1k 10g
-
-* REFERENCE INJECTION, COMMON MODE
-alter @ii0p[acmag] = 0
-alter @ii0n[acmag] = 0
-alter @ii31p[acmag] = 0
-alter @ii31n[acmag] = 0
-alter @vrefsrc[acmag] = 1
+alterparam dmi=0
+alterparam cmv=1
+reset
 ac dec 40 1k 10g
 
 * LOOP GAINS
-* Differential loop by Tian double injection at the OTA outputs. Common-mode
-* loop by Middlebrook voltage injection at the CMFB reference gate, which
-* equals an injection at the sense gate only while the CMFB pair rejects its
-* own common mode, so it reads conservatively where the CMFB tail is soft.
-let tv0 = -(ac1.v(a0p) - ac1.v(a0n)) / (ac1.v(k0p) - ac1.v(k0n))
-let id0 = ac2.i(vz0n) - ac2.i(vz0p)
-let ti0 = -id0 / (id0 + 1)
-let loop0 = (tv0 * ti0 - 1) / (tv0 + ti0 + 2)
-let beta0 = (ac1.v(h0p) - ac1.v(h0n)) / (ac1.v(k0p) - ac1.v(k0n))
-let tv31 = -(ac1.v(a31p) - ac1.v(a31n)) / (ac1.v(k31p) - ac1.v(k31n))
-let id31 = ac2.i(vz31n) - ac2.i(vz31p)
-let ti31 = -id31 / (id31 + 1)
-let loop31 = (tv31 * ti31 - 1) / (tv31 + ti31 + 2)
-let beta31 = (ac1.v(h31p) - ac1.v(h31n)) / (ac1.v(k31p) - ac1.v(k31n))
-let cmloop0 = ac3.v(xint0.xota.sense) / (ac3.v(vref) - ac3.v(xint0.xota.sense))
-let cmloop31 = ac3.v(xint31.xota.sense) / (ac3.v(vref) - ac3.v(xint31.xota.sense))
-
-* The OTA gain as loaded is the loop gain over the bank's feedback factor.
-let gain0 = mag(loop0 / beta0)
-let gain31 = mag(loop31 / beta31)
-let mag0 = mag(loop0)
-let mag31 = mag(loop31)
-let phase0 = 180 / pi * ph(loop0)
-let phase31 = 180 / pi * ph(loop31)
-let cmmag0 = mag(cmloop0)
-let cmmag31 = mag(cmloop31)
-let cmphase0 = 180 / pi * ph(cmloop0)
-let cmphase31 = 180 / pi * ph(cmloop31)
-
-meas ac unity_code0 when gain0=1 fall=last
-meas ac unity_code31 when gain31=1 fall=last
-meas ac gain_code0 find gain0 at=10k
-meas ac gain_code31 find gain31 at=10k
-meas ac onepole_code0 find gain0 at=10meg
-meas ac onepole_code31 find gain31 at=10meg
-meas ac cross_code0 when mag0=1 fall=last
-meas ac cross_code31 when mag31=1 fall=last
-meas ac phase_code0 find phase0 at=cross_code0
-meas ac phase_code31 find phase31 at=cross_code31
-meas ac cm_cross_code0 when cmmag0=1 fall=last
-meas ac cm_cross_code31 when cmmag31=1 fall=last
-meas ac cm_phase_code0 find cmphase0 at=cm_cross_code0
-meas ac cm_phase_code31 find cmphase31 at=cm_cross_code31
-
-* FIGURES
-* gbw_mhz extrapolates the one-pole slope from 10 MHz, which is what the
-* integrator's excess phase near the cutoff follows.
-let ugbw_mhz = min(unity_code0, unity_code31) / 1e6
-let gbw_mhz = min(onepole_code0, onepole_code31) * 10
-let dc_gain_db = 20 * log10(min(gain_code0, gain_code31))
-let pm_deg = 180 + min(phase_code0, phase_code31)
-let cmfb_pm_deg = 180 + min(cm_phase_code0, cm_phase_code31)
-echo "ugbw_mhz = $&ugbw_mhz"
-echo "gbw_mhz = $&gbw_mhz"
-echo "dc_gain_db = $&dc_gain_db"
-echo "pm_deg = $&pm_deg"
-echo "cmfb_pm_deg = $&cmfb_pm_deg"
+* T from the two injections; the OTA gain as loaded is T over the bank's
+* feedback factor.
+let tv = -(ac1.v(a1c0p) - ac1.v(a1c0n)) / (ac1.v(k1c0p) - ac1.v(k1c0n))
+let id = ac2.i(vz1c0n) - ac2.i(vz1c0p)
+let ti = -id / (id + 1)
+let t1c0 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g1c0p) - ac1.v(g1c0n)) / (ac1.v(k1c0p) - ac1.v(k1c0n))
+let a1c0 = t1c0 / beta
+let c1c0 = ac3.v(x1c0.xota.sense) / (ac3.v(vref) - ac3.v(x1c0.xota.sense))
+let tv = -(ac1.v(a1c31p) - ac1.v(a1c31n)) / (ac1.v(k1c31p) - ac1.v(k1c31n))
+let id = ac2.i(vz1c31n) - ac2.i(vz1c31p)
+let ti = -id / (id + 1)
+let t1c31 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g1c31p) - ac1.v(g1c31n)) / (ac1.v(k1c31p) - ac1.v(k1c31n))
+let a1c31 = t1c31 / beta
+let c1c31 = ac3.v(x1c31.xota.sense) / (ac3.v(vref) - ac3.v(x1c31.xota.sense))
+let tv = -(ac1.v(a2c0p) - ac1.v(a2c0n)) / (ac1.v(k2c0p) - ac1.v(k2c0n))
+let id = ac2.i(vz2c0n) - ac2.i(vz2c0p)
+let ti = -id / (id + 1)
+let t2c0 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g2c0p) - ac1.v(g2c0n)) / (ac1.v(k2c0p) - ac1.v(k2c0n))
+let a2c0 = t2c0 / beta
+let c2c0 = ac3.v(x2c0.xota.sense) / (ac3.v(vref) - ac3.v(x2c0.xota.sense))
+let tv = -(ac1.v(a2c31p) - ac1.v(a2c31n)) / (ac1.v(k2c31p) - ac1.v(k2c31n))
+let id = ac2.i(vz2c31n) - ac2.i(vz2c31p)
+let ti = -id / (id + 1)
+let t2c31 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g2c31p) - ac1.v(g2c31n)) / (ac1.v(k2c31p) - ac1.v(k2c31n))
+let a2c31 = t2c31 / beta
+let c2c31 = ac3.v(x2c31.xota.sense) / (ac3.v(vref) - ac3.v(x2c31.xota.sense))
+let tv = -(ac1.v(a3c0p) - ac1.v(a3c0n)) / (ac1.v(k3c0p) - ac1.v(k3c0n))
+let id = ac2.i(vz3c0n) - ac2.i(vz3c0p)
+let ti = -id / (id + 1)
+let t3c0 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g3c0p) - ac1.v(g3c0n)) / (ac1.v(k3c0p) - ac1.v(k3c0n))
+let a3c0 = t3c0 / beta
+let c3c0 = ac3.v(x3c0.xota.sense) / (ac3.v(vref) - ac3.v(x3c0.xota.sense))
+let tv = -(ac1.v(a3c31p) - ac1.v(a3c31n)) / (ac1.v(k3c31p) - ac1.v(k3c31n))
+let id = ac2.i(vz3c31n) - ac2.i(vz3c31p)
+let ti = -id / (id + 1)
+let t3c31 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g3c31p) - ac1.v(g3c31n)) / (ac1.v(k3c31p) - ac1.v(k3c31n))
+let a3c31 = t3c31 / beta
+let c3c31 = ac3.v(x3c31.xota.sense) / (ac3.v(vref) - ac3.v(x3c31.xota.sense))
+let tv = -(ac1.v(a4c0p) - ac1.v(a4c0n)) / (ac1.v(k4c0p) - ac1.v(k4c0n))
+let id = ac2.i(vz4c0n) - ac2.i(vz4c0p)
+let ti = -id / (id + 1)
+let t4c0 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g4c0p) - ac1.v(g4c0n)) / (ac1.v(k4c0p) - ac1.v(k4c0n))
+let a4c0 = t4c0 / beta
+let c4c0 = ac3.v(x4c0.xota.sense) / (ac3.v(vref) - ac3.v(x4c0.xota.sense))
+let tv = -(ac1.v(a4c31p) - ac1.v(a4c31n)) / (ac1.v(k4c31p) - ac1.v(k4c31n))
+let id = ac2.i(vz4c31n) - ac2.i(vz4c31p)
+let ti = -id / (id + 1)
+let t4c31 = (tv * ti - 1) / (tv + ti + 2)
+let beta = (ac1.v(g4c31p) - ac1.v(g4c31n)) / (ac1.v(k4c31p) - ac1.v(k4c31n))
+let a4c31 = t4c31 / beta
+let c4c31 = ac3.v(x4c31.xota.sense) / (ac3.v(vref) - ac3.v(x4c31.xota.sense))
+wrdata loops.txt real(t1c0) imag(t1c0) real(a1c0) imag(a1c0) real(c1c0) imag(c1c0) real(t1c31) imag(t1c31) real(a1c31) imag(a1c31) real(c1c31) imag(c1c31) real(t2c0) imag(t2c0) real(a2c0) imag(a2c0) real(c2c0) imag(c2c0) real(t2c31) imag(t2c31) real(a2c31) imag(a2c31) real(c2c31) imag(c2c31) real(t3c0) imag(t3c0) real(a3c0) imag(a3c0) real(c3c0) imag(c3c0) real(t3c31) imag(t3c31) real(a3c31) imag(a3c31) real(c3c31) imag(c3c31) real(t4c0) imag(t4c0) real(a4c0) imag(a4c0) real(c4c0) imag(c4c0) real(t4c31) imag(t4c31) real(a4c31) imag(a4c31) real(c4c31) imag(c4c31)
 .endc
 .end

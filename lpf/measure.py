@@ -54,23 +54,48 @@ def ripple_pp_db(freq, gain_db, up_to_hz=0.8e6):
     return float(band.max() - band.min())
 
 
-def phase_margin_deg(freq, loop_gain):
-    """Phase margin of a negative-feedback loop from its complex loop gain T (T = -1 is instability)."""
-    freq, loop_gain = _curve(freq, loop_gain)
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain is below unity at the lowest frequency")
-    cross = np.nonzero(magnitude < 1)[0]
-    if cross.size == 0:
-        raise MeasureError("loop gain never falls to unity")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 360.0 * np.round(phase[0] / 360.0)
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"loop gain has phase {phase[0]:.0f} deg at the lowest frequency, so its sign is wrong")
-    i = cross[0]
+def _crossings(freq, magnitude):
+    """Indices i where the magnitude passes through one between points i - 1 and i."""
+    above = magnitude > 1
+    return np.nonzero(above[1:] != above[:-1])[0] + 1
+
+
+def _at_unity(freq, magnitude, values, i):
     m0, m1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
     t = m0 / (m0 - m1)
-    return float(phase[i - 1] + t * (phase[i] - phase[i - 1]) + 180.0)
+    return values[i - 1] + t * (values[i] - values[i - 1])
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Worst phase margin over every unity crossing of a negative-feedback loop gain T (T = -1 is instability).
+
+    The phase is unwrapped and referred to the frequency of the largest |T|, where T must be positive. An
+    integrator's loop gain rises from below unity at low frequency, so that point, not the lowest frequency,
+    carries the sign. A loop that passes -180 degrees reads as a negative margin instead of wrapping round.
+    """
+    freq, loop_gain = _curve(freq, loop_gain)
+    magnitude = np.abs(loop_gain)
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise MeasureError("loop gain never rises above unity")
+    crossings = _crossings(freq, magnitude)
+    if not np.any(magnitude[crossings] < 1):
+        raise MeasureError("loop gain never falls to unity")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360.0 * np.round(phase[peak] / 360.0)
+    if abs(phase[peak]) > 90:
+        raise MeasureError(f"loop gain has phase {phase[peak]:.0f} deg at its largest, so its sign is wrong")
+    return float(min(180.0 - abs(_at_unity(freq, magnitude, phase, i)) for i in crossings))
+
+
+def unity_frequency(freq, gain):
+    """Highest frequency at which a gain magnitude falls through one."""
+    freq, gain = _curve(freq, gain)
+    magnitude = np.abs(gain)
+    falls = [i for i in _crossings(freq, magnitude) if magnitude[i] < 1]
+    if not falls:
+        raise MeasureError("gain never falls through unity")
+    return float(np.exp(_at_unity(freq, magnitude, np.log(freq), falls[-1])))
 
 
 def tone_amplitude(time, signal, tone_hz):

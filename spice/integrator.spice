@@ -1,9 +1,11 @@
-.subckt integrator inp inn outp outn vref ibias b0 b1 b2 b3 b4 vdd vss
+.subckt integrator inp inn outp outn topp topn vref ibias b0 b1 b2 b3 b4 vdd vss
 
 * AMPLIFIER
 xota inp inn outp outn vref ibias vdd vss ota
 
 * INTEGRATING BANKS
-xbankp outp inn b0 b1 b2 b3 b4 vss bank
-xbankn outn inp b0 b1 b2 b3 b4 vss bank
+* The bank tops leave the cell apart from the OTA outputs, so that a bench can
+* open the differential loop there. The filter joins each pair.
+xbankp topp inn b0 b1 b2 b3 b4 vss bank
+xbankn topn inp b0 b1 b2 b3 b4 vss bank
 .ends integrator

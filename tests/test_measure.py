@@ -138,3 +138,41 @@ def test_garbled_response_fails(freq, gain):
 def test_code_from_unreadable_level_fails():
     with pytest.raises(measure.MeasureError):
         measure.code_from_levels([1.2, float("nan"), 0, 0, 0], 0.6)
+
+
+# EVERY UNITY CROSSING
+
+def test_phase_margin_past_minus_180_is_negative():
+    freq = np.logspace(2, 10, 4001)
+    # Three poles well below crossover: the phase passes -180 before unity.
+    loop = 1e6 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 1e5) * (1 + 1j * freq / 3e5))
+    margin = measure.phase_margin_deg(freq, loop)
+    assert margin < -20
+
+
+def test_phase_margin_takes_the_worst_crossing():
+    freq = np.logspace(2, 10, 8001)
+    base = two_pole_loop(freq, 1e4, 1e4, 2e8)
+    # A resonant bump above the first crossing lifts the gain through unity twice more, near -180 degrees.
+    bump = 1 + 40 / (1 - (freq / 5e8) ** 2 + 1j * freq / 5e8 / 30)
+    assert measure.phase_margin_deg(freq, base) > 55
+    assert measure.phase_margin_deg(freq, base * bump) < measure.phase_margin_deg(freq, base) - 20
+
+
+def test_unity_frequency_of_one_pole_gain():
+    freq = np.logspace(3, 10, 2001)
+    gain = 1e4 / (1 + 1j * freq / 1e4)
+    assert measure.unity_frequency(freq, gain) == pytest.approx(1e8, rel=0.01)
+    assert measure.unity_frequency(freq, 2 * gain) == pytest.approx(2e8, rel=0.01)
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.unity_frequency(freq[:100], gain[:100])
+
+
+def test_phase_margin_of_an_integrator_loop_that_rises_from_zero():
+    freq = np.logspace(2, 10, 4001)
+    # A zero at DC: |T| starts below unity, rises past it near 1 kHz and falls at about 100 MHz.
+    loop = two_pole_loop(freq, 1e4, 1e4, 2e8) * (1j * freq / 1e3) / (1 + 1j * freq / 1e3)
+    falling = measure.phase_margin_deg(freq, two_pole_loop(freq, 1e4, 1e4, 2e8))
+    assert measure.phase_margin_deg(freq, loop) == pytest.approx(falling, abs=0.5)
+    with pytest.raises(measure.MeasureError, match="sign"):
+        measure.phase_margin_deg(freq, -loop)

@@ -24,18 +24,18 @@ C {lab_pin.sym} 420 -30 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {tail, 20 units for 200 uA} 470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=1u w=152u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=1u w=228u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {output load, 38 units for 380 uA} 870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=1u w=152u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output source, 57 units for 570 uA, drives the 1 pF output load} 870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=1u w=228u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {output load, 38 units for 380 uA} 1270 -10 0 0 0.2 0.2 {}
+T {output source, 57 units for 570 uA, drives the 1 pF output load} 1270 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l17 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1620 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 2020 720 0 1 {name=l82 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2020 780 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 750 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {weak diode, puts load Vds near 0.15 V} 2070 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M14 l=0.4u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=M14 l=0.4u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 500 0 0 {name=l85 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 820 470 0 1 {name=l86 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 820 530 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 500 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {short L, gm for a second pole past 2.4x crossover} 870 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M15 l=0.4u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=M15 l=0.4u w=84u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 750 0 0 {name=l89 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 820 720 0 1 {name=l90 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 820 780 0 1 {name=l91 sig_type=std_logic lab=vss}
@@ -152,14 +152,14 @@ C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=R2 w=1u l=3.6u model=rppd body=vss spic
 C {lab_pin.sym} 400 470 0 1 {name=l95 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 400 530 0 1 {name=l96 sig_type=std_logic lab=zeron}
 T {1k, moves the zero near the second pole} 440 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 500 0 0 {name=C1 model=cap_cmim w=21.5u l=21.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 500 0 0 {name=C1 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 150 470 0 1 {name=l97 sig_type=std_logic lab=zerop}
 C {lab_pin.sym} 150 530 0 1 {name=l98 sig_type=std_logic lab=outp}
-T {0.7 pF, sets the unity-gain frequency} 190 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 550 500 0 0 {name=C2 model=cap_cmim w=21.5u l=21.5u m=1 spiceprefix=X}
+T {0.8 pF, sets the unity-gain frequency} 190 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 550 500 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 550 470 0 1 {name=l99 sig_type=std_logic lab=zeron}
 C {lab_pin.sym} 550 530 0 1 {name=l100 sig_type=std_logic lab=outn}
-T {0.7 pF, sets the unity-gain frequency} 590 490 0 0 0.2 0.2 {}
+T {0.8 pF, sets the unity-gain frequency} 590 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=R3 w=1u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 470 0 1 {name=l101 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 530 0 1 {name=l102 sig_type=std_logic lab=sense}

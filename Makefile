@@ -6,9 +6,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test signoff check tune clean
+.PHONY: all netlists rtl layout picture test signoff check tune clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +20,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<)
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# Magic writes rppd without EXTBlock, which the kit's decks need to see a
+# resistor, so it is added to the GDS afterwards.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/integrator.gds $(BUILD)/layout/integrator.spice
+
+$(BUILD)/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
+	@mkdir -p $(@D) && rm -f $(@D)/integrator.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl
+	$(PYTHON_EXE) layout/extblock.py $(@D)/integrator.magic.gds $@
+
+# LVS schematic: the integrator with the leaf cells it instantiates.
+$(BUILD)/layout/integrator.spice: spice/integrator.spice $(BUILD)/xschem/ota.spice $(BUILD)/xschem/bank.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# The layout picture in doc/ is made here from the built GDS.
+picture: $(BUILD)/layout/integrator.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/integrator_layout.png
 
 rtl: $(BUILD)/rtl/tune_sar.vvp
 

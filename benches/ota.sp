@@ -1,5 +1,4 @@
 integrator loop gains in every ladder slot, codes 0 and 31
-.include $ROOT/spice/integrator.spice
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}

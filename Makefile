@@ -26,12 +26,19 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(BUILD)/layout/integrator.gds $(BUILD)/layout/integrator.spice
+layout: $(BUILD)/layout/integrator.gds $(BUILD)/layout/integrator.spice $(BUILD)/extracted/integrator_merged.spice
 
 $(BUILD)/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
 	@mkdir -p $(@D) && rm -f $(@D)/integrator.magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl
 	$(PYTHON_EXE) layout/extblock.py $(@D)/integrator.magic.gds $@
+
+# Simulation netlist: Magic's capacitance-only extraction, with each device's
+# fingers and each folded resistor merged.
+$(BUILD)/extracted/integrator_merged.spice: $(BUILD)/layout/integrator.gds $(BUILD)/layout/integrator.spice layout/extract.tcl layout/merge_devices.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/extracted/magic.log
+	python3 layout/merge_devices.py $(BUILD)/extracted/integrator_magic.spice $(BUILD)/layout/integrator.spice $@
 
 # LVS schematic: the integrator with the leaf cells it instantiates.
 $(BUILD)/layout/integrator.spice: spice/integrator.spice $(BUILD)/xschem/ota.spice $(BUILD)/xschem/bank.spice
@@ -61,6 +68,25 @@ check: test signoff
 # Calibration at typical: prints the code and the cutoff.
 tune: all
 	signoff sim signoff/filter.toml tune --corner typ
+
+# CROSSINGS
+# The shortest bench of each block at the crossings of the specification's ranges,
+# run once before the corners close and kept out of CI. The tune bench also runs
+# its five mismatch samples where the code once landed 1 LSB high. Each log ends
+# with the exit status of its run, and the target fails if any run failed.
+CROSSINGS := slow_cold,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold
+CROSSING_BENCHES := ota ramp startup comparator tune
+CROSSING_JOBS ?= 2
+crossing_run = { signoff sim crossings/crossings.toml $(1) --corner $(2) --samples $(3) -j $(CROSSING_JOBS) \
+  --out $(BUILD)/crossings/$(4) 2>&1; echo "exit $$?"; } | tee $(BUILD)/crossings/$(4).log
+
+.PHONY: crossings
+crossings: all
+	@rm -rf $(BUILD)/crossings
+	@mkdir -p $(BUILD)/crossings
+	@$(foreach bench,$(CROSSING_BENCHES),$(call crossing_run,$(bench),$(CROSSINGS),0,$(bench));)
+	@$(call crossing_run,tune,fast_high_rc_cold,5,tune_mismatch)
+	@! grep -L -x 'exit 0' $(BUILD)/crossings/*.log | grep .
 
 clean:
 	rm -rf $(BUILD)

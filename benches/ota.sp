@@ -14,14 +14,14 @@ vlow low 0 dc 0
 * node, and the output side of each slot hangs on the bank tops, behind the
 * loop break, so that the probes see every path.
 .subckt slot1 gp gn op on far vss
-xrinp far gp vss rppd w=1u l=97.77u b=0 m=1
-xrinn far gn vss rppd w=1u l=97.77u b=0 m=1
-xr11p op gn vss rppd w=1u l=140.26u b=0 m=1
-xr11n on gp vss rppd w=1u l=140.26u b=0 m=1
-xr12p far gn vss rppd w=1u l=100.03u b=0 m=1
-xr12n far gp vss rppd w=1u l=100.03u b=0 m=1
-xr21p op far vss rppd w=1u l=139.42u b=0 m=1
-xr21n on far vss rppd w=1u l=139.42u b=0 m=1
+xrinp far gp vss rppd w=1u l=96.56u b=0 m=1
+xrinn far gn vss rppd w=1u l=96.56u b=0 m=1
+xr11p op gn vss rppd w=1u l=138.53u b=0 m=1
+xr11n on gp vss rppd w=1u l=138.53u b=0 m=1
+xr12p far gn vss rppd w=1u l=98.79u b=0 m=1
+xr12n far gp vss rppd w=1u l=98.79u b=0 m=1
+xr21p op far vss rppd w=1u l=137.70u b=0 m=1
+xr21n on far vss rppd w=1u l=137.70u b=0 m=1
 cwgp gp vss 20f
 cwgn gn vss 20f
 cwop op vss 40f
@@ -29,14 +29,14 @@ cwon on vss 40f
 .ends slot1
 
 .subckt slot2 gp gn op on far vss
-xr21p far gp vss rppd w=1u l=139.42u b=0 m=1
-xr21n far gn vss rppd w=1u l=139.42u b=0 m=1
-xr23p far gn vss rppd w=1u l=155.23u b=0 m=1
-xr23n far gp vss rppd w=1u l=155.23u b=0 m=1
-xr12p op far vss rppd w=1u l=100.03u b=0 m=1
-xr12n on far vss rppd w=1u l=100.03u b=0 m=1
-xr32p op far vss rppd w=1u l=126.55u b=0 m=1
-xr32n on far vss rppd w=1u l=126.55u b=0 m=1
+xr21p far gp vss rppd w=1u l=137.70u b=0 m=1
+xr21n far gn vss rppd w=1u l=137.70u b=0 m=1
+xr23p far gn vss rppd w=1u l=153.31u b=0 m=1
+xr23n far gp vss rppd w=1u l=153.31u b=0 m=1
+xr12p op far vss rppd w=1u l=98.79u b=0 m=1
+xr12n on far vss rppd w=1u l=98.79u b=0 m=1
+xr32p op far vss rppd w=1u l=124.99u b=0 m=1
+xr32n on far vss rppd w=1u l=124.99u b=0 m=1
 cwgp gp vss 20f
 cwgn gn vss 20f
 cwop op vss 40f
@@ -44,14 +44,14 @@ cwon on vss 40f
 .ends slot2
 
 .subckt slot3 gp gn op on far vss
-xr32p far gp vss rppd w=1u l=126.55u b=0 m=1
-xr32n far gn vss rppd w=1u l=126.55u b=0 m=1
-xr34p far gn vss rppd w=1u l=186.15u b=0 m=1
-xr34n far gp vss rppd w=1u l=186.15u b=0 m=1
-xr23p op far vss rppd w=1u l=155.23u b=0 m=1
-xr23n on far vss rppd w=1u l=155.23u b=0 m=1
-xr43p op far vss rppd w=1u l=74.88u b=0 m=1
-xr43n on far vss rppd w=1u l=74.88u b=0 m=1
+xr32p far gp vss rppd w=1u l=124.99u b=0 m=1
+xr32n far gn vss rppd w=1u l=124.99u b=0 m=1
+xr34p far gn vss rppd w=1u l=183.86u b=0 m=1
+xr34n far gp vss rppd w=1u l=183.86u b=0 m=1
+xr23p op far vss rppd w=1u l=153.31u b=0 m=1
+xr23n on far vss rppd w=1u l=153.31u b=0 m=1
+xr43p op far vss rppd w=1u l=73.96u b=0 m=1
+xr43n on far vss rppd w=1u l=73.96u b=0 m=1
 cwgp gp vss 20f
 cwgn gn vss 20f
 cwop op vss 40f
@@ -60,12 +60,12 @@ cwon on vss 40f
 
 * INT4 also drives the filter's output load, 1 pF a side and 100 kOhm.
 .subckt slot4 gp gn op on far vss
-xr43p far gp vss rppd w=1u l=74.88u b=0 m=1
-xr43n far gn vss rppd w=1u l=74.88u b=0 m=1
-xr44p op gn vss rppd w=1u l=140.27u b=0 m=1
-xr44n on gp vss rppd w=1u l=140.27u b=0 m=1
-xr34p op far vss rppd w=1u l=186.15u b=0 m=1
-xr34n on far vss rppd w=1u l=186.15u b=0 m=1
+xr43p far gp vss rppd w=1u l=73.96u b=0 m=1
+xr43n far gn vss rppd w=1u l=73.96u b=0 m=1
+xr44p op gn vss rppd w=1u l=138.54u b=0 m=1
+xr44n on gp vss rppd w=1u l=138.54u b=0 m=1
+xr34p op far vss rppd w=1u l=183.86u b=0 m=1
+xr34n on far vss rppd w=1u l=183.86u b=0 m=1
 cloadp op vss 1p
 cloadn on vss 1p
 rload op on 100k
@@ -142,6 +142,20 @@ vz4c31n k4c31n a4c31n dc 0 ac {dmv} 180
 ii4c31p 0 k4c31p dc 0 ac {dmi}
 ii4c31n 0 k4c31n dc 0 ac {dmi} 180
 xs4c31 g4c31p g4c31n k4c31p k4c31n far 0 slot4
+
+* STARTING POINT
+* Newton from zero needs gmin stepping, about a minute on the extracted cells
+* for each operating point. The bias nodes are started on the side of the
+* running state and the ladder nodes at the common mode.
+.nodeset v(xbias0.nbias)=0.5 v(xbias0.pbias)=0.6 v(xbias31.nbias)=0.5 v(xbias31.pbias)=0.6
+.nodeset v(g1c0p)=0.35 v(g1c0n)=0.35 v(a1c0p)=0.35 v(a1c0n)=0.35 v(k1c0p)=0.35 v(k1c0n)=0.35
+.nodeset v(g1c31p)=0.35 v(g1c31n)=0.35 v(a1c31p)=0.35 v(a1c31n)=0.35 v(k1c31p)=0.35 v(k1c31n)=0.35
+.nodeset v(g2c0p)=0.35 v(g2c0n)=0.35 v(a2c0p)=0.35 v(a2c0n)=0.35 v(k2c0p)=0.35 v(k2c0n)=0.35
+.nodeset v(g2c31p)=0.35 v(g2c31n)=0.35 v(a2c31p)=0.35 v(a2c31n)=0.35 v(k2c31p)=0.35 v(k2c31n)=0.35
+.nodeset v(g3c0p)=0.35 v(g3c0n)=0.35 v(a3c0p)=0.35 v(a3c0n)=0.35 v(k3c0p)=0.35 v(k3c0n)=0.35
+.nodeset v(g3c31p)=0.35 v(g3c31n)=0.35 v(a3c31p)=0.35 v(a3c31n)=0.35 v(k3c31p)=0.35 v(k3c31n)=0.35
+.nodeset v(g4c0p)=0.35 v(g4c0n)=0.35 v(a4c0p)=0.35 v(a4c0n)=0.35 v(k4c0p)=0.35 v(k4c0n)=0.35
+.nodeset v(g4c31p)=0.35 v(g4c31n)=0.35 v(a4c31p)=0.35 v(a4c31n)=0.35 v(k4c31p)=0.35 v(k4c31n)=0.35
 
 * TIAN'S DOUBLE INJECTION, THEN THE REFERENCE
 * The common-mode loop is taken by voltage injection at the CMFB reference

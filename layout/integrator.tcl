@@ -51,7 +51,7 @@ set resistors {
   R4 1 288 outn   sense
   R5 1 12  cmtail reftail
 }
-set segment_max 24.0
+set segment_max 12.0
 
 # Bank: unit and half unit sides, switch widths per bit (total, fingers).
 set unit_side 12.86
@@ -92,7 +92,7 @@ proc tap {kind x0 x1 y} {
   if {$kind eq "p"} { set implant psd; set contact psc } else { set implant nsd; set contact nsc }
   rect $implant [expr {$x0 - 0.07}] [expr {$y - 0.07}] [expr {$x1 + 0.07}] [expr {$y + 0.37}]
   rect $contact $x0 $y $x1 [expr {$y + 0.3}]
-  rect metal1 [expr {$x0 - 0.8}] $y [expr {$x1 + 0.05}] [expr {$y + 0.3}]
+  rect metal1 [expr {$x0 - 1.5}] $y [expr {$x1 + 0.05}] [expr {$y + 0.3}]
 }
 
 # Via stack between two metals, centred; inner metals get a pad of minimum area.
@@ -116,33 +116,50 @@ proc share {fingers parts index} {
 
 # SPINES
 # Every OTA net and both virtual grounds run on a vertical Metal5 spine between
-# the array and the OTA. Rows reach them on Metal4 tracks.
-set spine_nets {inn inp vss vdd ibias vref outp outn tail firstp firstn cmtail reftail
-  cmfb cmref loadp loadn diodep dioden vcas sense zerop zeron}
+# the array and the OTA. Rows reach them on Metal4 tracks. The first-stage
+# outputs sit nearest the OTA, and each virtual ground, output and first-stage
+# output has a quiet spine on either side (a supply, the bias, the common-mode
+# sense or the tail) and extra space, so no two of them run side by side.
+set spine_nets {dioden diodep loadn loadp cmref cmfb reftail cmtail vref vss inn ibias
+  inp vdd outn sense outp vcas firstn tail firstp}
+set wide_nets {inn inp outp outn firstp firstn}
 set spine_x0 241.0
-set index 0
+set x $spine_x0
+set previous ""
 foreach net $spine_nets {
-  set spine($net) [expr {$spine_x0 + $index * 1.0}]
+  if {$previous ne ""} {
+    set x [expr {$x + ($net in $wide_nets || $previous in $wide_nets ? 1.6 : 1.0)}]
+  }
+  set spine($net) $x
   set reach($net) {}
-  incr index
+  set previous $net
 }
-set ota_x0 [expr {$spine_x0 + [llength $spine_nets] + 2.0}]
+set ota_x0 [expr {$x + 3.0}]
 set cell_top 196.0
 
-# Metal4 track at height y from the spine of its net to x.
-proc track {net x y} {
+# Metal4 track at height y over the points xs, from the spine of its net if it
+# has one. Nets local to one row (the Miller zero nodes) have none.
+proc track {net xs y} {
   global spine reach
-  set sx $spine($net)
-  rect metal4 [expr {min($sx, $x) - 0.2}] [expr {$y - 0.15}] [expr {max($sx, $x) + 0.2}] [expr {$y + 0.15}]
-  rect via4 [expr {$sx - 0.2}] [expr {$y - 0.15}] [expr {$sx + 0.2}] [expr {$y + 0.15}]
-  lappend reach($net) $y
+  set x0 [tcl::mathfunc::min {*}$xs]
+  set x1 [tcl::mathfunc::max {*}$xs]
+  if {[info exists spine($net)]} {
+    set sx $spine($net)
+    set x0 [expr {min($sx, $x0)}]
+    set x1 [expr {max($sx, $x1)}]
+    rect via4 [expr {$sx - 0.2}] [expr {$y - 0.15}] [expr {$sx + 0.2}] [expr {$y + 0.15}]
+    lappend reach($net) $y
+  }
+  rect metal4 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
 }
 
 # BANK ARRAY
-# Both banks share one array of C_nom/32 units in a checkerboard, so they have
-# one centroid, and every bit of each bank sits in pairs point-symmetric about
-# the centre. The half units sit side by side at the centre, diagonal to the
-# b0 units of the other bank. A ring of dummies tied to vss closes the array.
+# Both banks share one array of C_nom/32 units in rows ordered p n n p p n n p,
+# so they have one centroid, and every bit of each bank sits in pairs
+# point-symmetric about the centre. Rows are paired rather than checkered
+# because then the two tops face each other only across four row boundaries,
+# and each top strap runs over pads of its own bank. A ring of dummies tied to
+# vss closes the array.
 set pitch 15.5
 set columns 14
 set rows 10
@@ -152,7 +169,7 @@ set array_x1 [expr {$array_x + $columns * $pitch}]
 set array_y1 [expr {$array_y + $rows * $pitch}]
 
 # Bottom plates leave on Metal4 in columns, one track per net, down to Metal3
-# buses under the array. Tops go up to Metal7 straps, one per bank in each row.
+# buses under the array. Tops go up to one Metal7 strap in each row.
 set bus_nets {plate0p plate1p plate2p plate3p plate4p inn plate0n plate1n plate2n plate3n plate4n inp}
 set index 0
 foreach net $bus_nets {
@@ -173,11 +190,15 @@ foreach {group count} $counts {
 set sequence {}
 foreach entry [lsort -real -index 0 $order] { lappend sequence [lindex $entry 1] }
 
-foreach bank {p n} parity {0 1} {
+# Each half unit sits next to the centre, its bank's b0 unit opposite.
+set row_bank {p n n p p n n p}
+set half_site(p) {6 4}
+set half_site(n) {5 5}
+foreach bank {p n} {
   set sites {}
   for {set r 4} {$r < 8} {incr r} {
     for {set c 0} {$c < 12} {incr c} {
-      if {($c + $r) % 2 != $parity || ($r == 4 && ($c == 5 || $c == 6))} continue
+      if {[lindex $row_bank $r] ne $bank || [list $c $r] eq $half_site($bank)} continue
       set dx [expr {$c - 5.5}]
       set dy [expr {$r - 3.5}]
       lappend sites [list [expr {hypot($dx, $dy)}] [expr {atan2($dy, $dx)}] $c $r]
@@ -190,11 +211,10 @@ foreach bank {p n} parity {0 1} {
     set unit($c,$r) [list $bank $group]
     set unit([expr {11 - $c}],[expr {7 - $r}]) [list $bank $group]
   }
+  lassign $half_site($bank) c r
+  set unit($c,$r) [list $bank H]
+  set unit([expr {11 - $c}],[expr {7 - $r}]) [list $bank 0]
 }
-set unit(5,3) {p 0}
-set unit(6,4) {p H}
-set unit(6,3) {n 0}
-set unit(5,4) {n H}
 
 set ring_dummy 0
 for {set i 0} {$i < $columns} {incr i} {
@@ -245,11 +265,8 @@ for {set i 0} {$i < $columns} {incr i} {
       set column_top($i,$net) $y0
     }
 
-    if {$bank eq "p"} {
-      rect via6 [expr {$xc - 0.95}] [expr {$y0 + 4.05}] [expr {$xc + 0.95}] [expr {$y0 + 5.95}]
-    } else {
-      rect via6 [expr {$xc - 0.95}] [expr {$y0 + 9.85}] [expr {$xc + 0.95}] [expr {$y0 + 11.75}]
-    }
+    rect via6 [expr {$xc - 0.95}] [expr {$y0 + $pitch / 2.0 - 0.95}] [expr {$xc + 0.95}] [expr {$y0 + $pitch / 2.0 + 0.95}]
+    lappend row_tops($j) $xc
   }
 }
 
@@ -263,19 +280,30 @@ foreach key [array names column_top] {
   lappend bus_span($net) $tx
 }
 
-# Top straps over the core rows, topp to the left edge, topn to the right.
+# Top straps along the middle of each core row, topp to the left edge, topn to
+# the right. A strap runs only over pads of its own bank, which shield it from
+# everything below.
 set topp_x 2.0
 set topn_x [expr {$array_x1 + 4.0}]
+set riser_y0(p) $cell_top
+set riser_y0(n) $cell_top
 for {set j 1} {$j < $rows - 1} {incr j} {
-  set y0 [expr {$array_y + $j * $pitch}]
-  rect metal7 $topp_x [expr {$y0 + 3.5}] [expr {$array_x1 - $pitch}] [expr {$y0 + 6.5}]
-  rect metal7 [expr {$array_x + $pitch}] [expr {$y0 + 9.3}] [expr {$topn_x + 4.0}] [expr {$y0 + 12.3}]
+  set yc [expr {$array_y + ($j + 0.5) * $pitch}]
+  set bank [lindex $row_bank [expr {$j - 1}]]
+  if {$bank eq "p"} {
+    set x0 $topp_x
+    set x1 [expr {[tcl::mathfunc::max {*}$row_tops($j)] + 1.5}]
+  } else {
+    set x0 [expr {[tcl::mathfunc::min {*}$row_tops($j)] - 1.5}]
+    set x1 [expr {$topn_x + 3.0}]
+  }
+  rect metal7 $x0 [expr {$yc - 1.5}] $x1 [expr {$yc + 1.5}]
+  set riser_y0($bank) [expr {min($riser_y0($bank), $yc - 1.5)}]
 }
-set strap_y0 [expr {$array_y + $pitch + 3.5}]
-rect metal7 $topp_x $strap_y0 [expr {$topp_x + 4.0}] $cell_top
-rect metal7 $topn_x [expr {$strap_y0 + 5.8}] [expr {$topn_x + 4.0}] $cell_top
-pin topp metal7 $topp_x [expr {$cell_top - 2.0}] [expr {$topp_x + 4.0}] $cell_top
-pin topn metal7 $topn_x [expr {$cell_top - 2.0}] [expr {$topn_x + 4.0}] $cell_top
+rect metal7 $topp_x $riser_y0(p) [expr {$topp_x + 3.0}] $cell_top
+rect metal7 $topn_x $riser_y0(n) [expr {$topn_x + 3.0}] $cell_top
+pin topp metal7 $topp_x [expr {$cell_top - 2.0}] [expr {$topp_x + 3.0}] $cell_top
+pin topn metal7 $topn_x [expr {$cell_top - 2.0}] [expr {$topn_x + 3.0}] $cell_top
 
 # Dummy ring on Metal5 and Metal6, stitched by TopVia1, down to the vss spine.
 set rx0 [expr {$array_x - 3.0}]
@@ -380,16 +408,33 @@ foreach {name type width length fingers drain gate source bulk} $devices {
   set drawn($name) 0
 }
 
-set rows_ota {
-  mirror_a  {M5 M3 M2 M4 M24 M22 M1}
-  mirror_b  {M23 M20 M24 M4 M2 M3 M5}
-  pair      {M6 M7 M7 M6 M8 M9 M8}
-  pair_cm   {M9 M8 M9}
-  cascode   {M18 M16 M21 M17 M19}
-  load      {M12 M10 M11 M13}
-  second    {M14 M15 M15 M14}
+# Matched pairs that share a row alternate segment by segment.
+proc alternate {first second count} {
+  set members {}
+  for {set i 0} {$i < $count} {incr i} { lappend members $first $second }
+  return $members
 }
-foreach {row members} $rows_ota {
+
+# Rows from the top, with the order of their tracks where it matters. The pair
+# sits low, so that the virtual grounds rise only from the buses to its gates,
+# and the second stage, its Miller capacitors and its loads sit together above
+# the divider. A quiet track runs between the two halves of every differential
+# signal, and interdigitated devices take two fingers a segment, so that their
+# drains stay shared.
+set floorplan [list \
+  mos     mirror   {M20 M1 M5 M24 M2 M24 M5} {} \
+  mos     pair_cm  {M9 M8 M8 M9 M9 M8} {} \
+  mos     load     [concat [alternate M10 M11 6] [alternate M12 M13 2]] {loadp vss loadn} \
+  mos     cascode  [concat [alternate M16 M17 6] [alternate M18 M19 2] M21] \
+    {firstp vcas firstn cmfb loadp vss loadn} \
+  mos     pair     {M22 M23 M6 M7 M7 M6} {firstp inp tail firstn inn} \
+  mos     second   {M14 M15 M15 M14} {outp firstp vss outn firstn} \
+  passive miller   {R1 R2 C1 C2 C3 C4 R5} {zerop firstp reftail firstn zeron outp sense outn} \
+  mos     output_a {M3 M4} {outp vdd outn} \
+  mos     output_b {M4 M3} {outp vdd outn} \
+  passive divider  {R3 R4} {outp sense outn}]
+foreach {kind row members order} $floorplan {
+  if {$kind ne "mos"} continue
   foreach name $members { incr parts($name) }
 }
 foreach name [array names device] {
@@ -402,7 +447,15 @@ proc unique {items} {
   return $seen
 }
 
-proc mos_row {members y_top} {
+# Track order: the nets named in order come first, in that order.
+proc ordered {nets order} {
+  set first {}
+  foreach net $order { if {$net in $nets} { lappend first $net } }
+  foreach net $nets { if {$net ni $first} { lappend first $net } }
+  return $first
+}
+
+proc mos_row {members order y_top} {
   global device parts drawn ota_x0
 
   # Segments and the nets of both channels
@@ -420,8 +473,8 @@ proc mos_row {members y_top} {
     lappend lower $gate $bulk
     set tall [expr {max($tall, $finger + 0.74)}]
   }
-  set upper [unique $upper]
-  set lower [unique $lower]
+  set upper [ordered [unique $upper] $order]
+  set lower [ordered [unique $lower] $order]
 
   # Heights
   set y_dev [expr {$y_top - 0.4 - [llength $upper] * 0.8 - 0.4 - $tall}]
@@ -475,7 +528,8 @@ proc mos_row {members y_top} {
     } else {
       tap p [expr {$gx0 + 1.0}] [expr {$gx1 - 0.5}] $y_tap
     }
-    set sx [expr {$gx0 + 0.55}]
+    # Bulk riser left of the group, clear of the gate riser of a one-finger device.
+    set sx [expr {$gx0 - 0.3}]
     stack $sx [expr {$y_tap + 0.15}] 1 3
     rect metal3 [expr {$sx - 0.15}] [expr {$y_low($bulk) - 0.25}] [expr {$sx + 0.15}] [expr {$y_tap + 0.3}]
     rect via3 [expr {$sx - 0.15}] [expr {$y_low($bulk) - 0.15}] [expr {$sx + 0.15}] [expr {$y_low($bulk) + 0.15}]
@@ -483,29 +537,17 @@ proc mos_row {members y_top} {
   }
 
   # Tracks to the spines
-  foreach net $upper { track $net [tcl::mathfunc::max {*}$reach_up($net)] $y_up($net) }
-  foreach net $lower { track $net [tcl::mathfunc::max {*}$reach_low($net)] $y_low($net) }
+  foreach net $upper { track $net $reach_up($net) $y_up($net) }
+  foreach net $lower { track $net $reach_low($net) $y_low($net) }
   return $y_bottom
 }
 
-set y [expr {$cell_top - 1.0}]
-foreach {row members} $rows_ota {
-  set y [expr {[mos_row $members $y] - 0.6}]
-}
-foreach name [array names device] {
-  if {$drawn($name) != $parts($name)} { error "$name drawn $drawn($name) of $parts($name) times" }
-}
-
 # OTA PASSIVES
-# Two rows under the transistors. Every terminal rises on Metal3 to a track.
+# Every terminal rises on Metal3 to a track above the row.
 foreach {name side top bottom} $capacitors { set passive($name) [list cap $side $side $top $bottom] }
 foreach {name width length first second} $resistors { set passive($name) [list res $width $length $first $second] }
-set rows_passive {
-  miller {C1 C2 R1 R2 R5}
-  sense  {R3 R4 C3 C4}
-}
 
-proc passive_row {members y_top} {
+proc passive_row {members order y_top} {
   global passive ota_x0 segment_max
 
   set nets {}
@@ -520,7 +562,7 @@ proc passive_row {members y_top} {
       set tall [expr {max($tall, $value / $count + 0.86)}]
     }
   }
-  set nets [unique $nets]
+  set nets [ordered [unique $nets] $order]
   set index 0
   foreach net $nets { set y_up($net) [expr {$y_top - 0.4 - $index * 0.8}]; incr index }
   set y_dev [expr {$y_top - 0.4 - [llength $nets] * 0.8 - 2.8 - $tall}]
@@ -575,28 +617,41 @@ proc passive_row {members y_top} {
       lappend reach_up($net) $ex
     }
   }
-  foreach net $nets { track $net [tcl::mathfunc::max {*}$reach_up($net)] $y_up($net) }
-  return [expr {$y_dev - 0.6}]
+  foreach net $nets { track $net $reach_up($net) $y_up($net) }
+  return $y_dev
 }
 
-foreach {row members} $rows_passive {
-  set y [passive_row $members $y]
+# OTA COLUMN
+set y [expr {$cell_top - 1.0}]
+foreach {kind row members order} $floorplan {
+  set y [expr {[${kind}_row $members $order $y] - 0.6}]
+}
+foreach name [array names device] {
+  if {$drawn($name) != $parts($name)} { error "$name drawn $drawn($name) of $parts($name) times" }
 }
 if {$y < 0} { error "OTA column runs below the cell by [expr {-$y}] um" }
 
 # SPINES AND PORTS
-set ports {inp inn outp outn vref ibias vdd vss}
+# Ports of the virtual grounds and outputs leave at the bottom edge, the
+# nearest to their rows, and the supplies and references at the top.
+set ports_top {vref ibias vdd vss}
+set ports_bottom {inp inn outp outn}
 foreach net $spine_nets {
   if {[llength $reach($net)] == 0} { error "net $net reaches no spine" }
   set sx $spine($net)
   set y0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
   set y1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
-  if {$net in $ports} { set y1 $cell_top }
+  if {$net in $ports_top} { set y1 $cell_top }
+  if {$net in $ports_bottom} { set y0 0 }
   rect metal5 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
 }
-foreach net $ports {
+foreach net $ports_top {
   set sx $spine($net)
   pin $net metal5 [expr {$sx - 0.2}] [expr {$cell_top - 1.0}] [expr {$sx + 0.2}] $cell_top
+}
+foreach net $ports_bottom {
+  set sx $spine($net)
+  pin $net metal5 [expr {$sx - 0.2}] 0 [expr {$sx + 0.2}] 1.0
 }
 
 # Inner nets that the ota bench probes, named as in the extracted netlist.

@@ -14,9 +14,11 @@ OMEGA_P = 2 * np.pi * CUTOFF_HZ * EDGE_OVER_CUTOFF
 C_NOM = 8e-12
 UNIT_CAP = C_NOM / 32
 
-# Time constants of INT2 and INT3 against the ideal ladder, set for the OTA's
-# finite bandwidth from the filter AC at typical.
-PREDISTORTION = (1.0, 0.9936, 0.9936, 1.0)
+# Time constants against the ideal ladder, from the filter AC at typical. INT2
+# and INT3 are 0.64 % short for the OTA's finite bandwidth, and every integrator
+# a further 1.23 % short for what the extracted cell adds (wiring capacitance and
+# the bandwidth it costs the OTA), which the replica bank cannot see.
+PREDISTORTION = (0.9877, 0.9814, 0.9814, 0.9877)
 
 # RPPD
 SHEET_OHM = 260.0

@@ -98,28 +98,69 @@ def unity_frequency(freq, gain):
     return float(np.exp(_at_unity(freq, magnitude, np.log(freq), falls[-1])))
 
 
-def tone_amplitude(time, signal, tone_hz):
-    """Amplitude of one tone by a DFT over a whole number of its periods at the end of the record."""
+def tone_amplitude(time, signal, tone_hz, start_s, stop_s):
+    """Amplitude of one tone by a DFT over start_s..stop_s, which must hold a whole number of its periods."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 16:
-        raise MeasureError("need matching time and signal arrays")
-    periods = np.floor((time[-1] - time[0]) * tone_hz)
-    if periods < 1:
-        raise MeasureError(f"record is shorter than one period of {tone_hz} Hz")
-    start = time[-1] - periods / tone_hz
-    grid = np.linspace(start, time[-1], int(periods * 64), endpoint=False)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 16:
+        raise MeasureError("need matching 1-D time and signal arrays")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
+        raise MeasureError("record holds NaN or infinite points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not time[0] <= start_s < stop_s <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start_s}..{stop_s} s lies outside the record {time[0]}..{time[-1]} s")
+    periods = (stop_s - start_s) * tone_hz
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6 * periods:
+        raise MeasureError(f"window holds {periods:.4f} periods of {tone_hz} Hz, not a whole number")
+    grid = np.linspace(start_s, stop_s, int(round(periods)) * 256, endpoint=False)
     sampled = np.interp(grid, time, signal)
     phasor = np.exp(-2j * np.pi * tone_hz * grid)
     return float(2 * np.abs(np.mean(sampled * phasor)))
 
 
-def rejection_db(time, signal, pass_hz=250e3, stop_hz=2.5e6):
-    """Passband tone against stopband tone, for tones of equal input amplitude."""
-    stop = tone_amplitude(time, signal, stop_hz)
-    if stop <= 0:
-        raise MeasureError("stopband tone amplitude is zero")
-    return float(20 * np.log10(tone_amplitude(time, signal, pass_hz) / stop))
+def tone_ratio_db(time, signal, tone_hz, reference_hz, start_s, stop_s):
+    """Level of one tone against a reference tone over the same window, for tones of equal input."""
+    floor = 1e-6 * np.max(np.abs(np.asarray(signal, dtype=float)))
+    amplitudes = {}
+    for freq in (tone_hz, reference_hz):
+        amplitudes[freq] = tone_amplitude(time, signal, freq, start_s, stop_s)
+        if not amplitudes[freq] > floor:
+            raise MeasureError(f"tone at {freq} Hz is missing")
+    return float(20 * np.log10(amplitudes[tone_hz] / amplitudes[reference_hz]))
+
+
+def cutoff_from_ratio(ratio_db, family):
+    """Cutoff and fractional code at which the codes' AC tone ratio equals ratio_db.
+
+    family maps each code to (ratio_db, cutoff_hz) from AC at the same two
+    frequencies. Above about 1.2 MHz both tones sit in the passband ripple and
+    the ratio falls again, so only the branch that rises from the lowest cutoff
+    is used. A ratio there maps above 1.07 MHz on either branch.
+    """
+    if not np.isfinite(ratio_db):
+        raise MeasureError("tone ratio is not a number")
+    points = sorted((cutoff, ratio, code) for code, (ratio, cutoff) in family.items())
+    if not all(np.isfinite(value) for point in points for value in point[:2]):
+        raise MeasureError("AC family holds NaN or infinite points")
+    branch = points[:1]
+    for point in points[1:]:
+        if point[1] <= branch[-1][1]:
+            break
+        branch.append(point)
+    if len(branch) < 2:
+        raise MeasureError("AC family has fewer than two codes on a rising branch")
+    cutoff, ratio, code = (np.array(column, dtype=float) for column in zip(*branch))
+    if not ratio[0] <= ratio_db <= ratio[-1]:
+        raise MeasureError(f"tone ratio {ratio_db:.3f} dB lies outside the codes' {ratio[0]:.3f}..{ratio[-1]:.3f} dB")
+    return float(np.interp(ratio_db, ratio, cutoff)), float(np.interp(ratio_db, ratio, code))
+
+
+def worst_shift(reference, others):
+    """Largest distance of any value in others from the reference."""
+    if len(others) == 0:
+        raise MeasureError("no values to compare")
+    return max(abs(value - reference) for value in others)
 
 
 def nearest_code(cutoff_by_code, target_hz=1.0e6):

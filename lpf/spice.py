@@ -12,7 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 # a failed last resort matters, because the operating point then silently
 # becomes a transient one.
 ERROR = re.compile(r"^(Error|ERROR)\b|aborted|interrupted|[Tt]imestep too small|[Ff]atal|"
-                   r"[Ss]ource stepping failed|solution failed|no convergence", re.MULTILINE)
+                   r"[Ss]ource stepping failed|solution failed|no convergence|"
+                   r"redefinition of \.subckt", re.MULTILINE)
+
+# d_cosim reports a step that the analog solver took back after the logic had
+# advanced to its end. The logic keeps the later time, so its next events land
+# late by the step taken back. Up to the calibration's largest step (0.5 ns)
+# that is harmless against 1 ns clock edges and a 62.5 ns period, and a longer
+# one voids the run.
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI!$", re.MULTILINE)
+REVERSAL_LIMIT_S = 0.5e-9
 
 
 class SimulationError(RuntimeError):
@@ -50,10 +59,19 @@ def run(deck_text, folder, name, minutes=30):
         raise SimulationError(f"{deck} ran past {minutes} minutes") from None
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
-    if result.returncode != 0 or ERROR.search(text):
+    if result.returncode != 0 or failure(text):
         tail = "\n".join(text.splitlines()[-15:])
         raise SimulationError(f"{deck} failed (exit {result.returncode}), log in {log}:\n{tail}")
     return text
+
+
+def failure(text):
+    """The first message in a log that voids the run, or None."""
+    for later, earlier in REVERSAL.findall(text):
+        if float(later) - float(earlier) > REVERSAL_LIMIT_S:
+            return f"time reversal from {later} s to {earlier} s"
+    found = ERROR.search(REVERSAL.sub("", text))
+    return found.group(0) if found else None
 
 
 def read_table(path, columns):

@@ -9,31 +9,31 @@ xint4 g4p g4n outp outn outp outn vref ib4 b0 b1 b2 b3 b4 vdd vss integrator
 
 * LADDER RESISTORS
 * Values are scaled for equal peak swing at every integrator output. A
-* crossed pair (p into n) is the ladder's negative sign. INT2 and INT3 take
-* resistors 0.64 % short, because the OTA's finite bandwidth lowers the cutoff
-* by 0.48 % where the replica cannot see it (AC at typical, code 16, against
-* ideal integrators on the same banks).
-xrin1p inp g1p vss rppd w=1u l=97.77u b=0 m=1
-xrin1n inn g1n vss rppd w=1u l=97.77u b=0 m=1
-xr11p v1p g1n vss rppd w=1u l=140.26u b=0 m=1
-xr11n v1n g1p vss rppd w=1u l=140.26u b=0 m=1
-xr12p i2p g1n vss rppd w=1u l=100.03u b=0 m=1
-xr12n i2n g1p vss rppd w=1u l=100.03u b=0 m=1
+* crossed pair (p into n) is the ladder's negative sign. Every resistor is
+* 1.23 % short for what the extracted integrator adds, and INT2 and INT3 a
+* further 0.64 % for the OTA's finite bandwidth, which the replica cannot see
+* (AC at typical, code 16).
+xrin1p inp g1p vss rppd w=1u l=96.56u b=0 m=1
+xrin1n inn g1n vss rppd w=1u l=96.56u b=0 m=1
+xr11p v1p g1n vss rppd w=1u l=138.53u b=0 m=1
+xr11n v1n g1p vss rppd w=1u l=138.53u b=0 m=1
+xr12p i2p g1n vss rppd w=1u l=98.79u b=0 m=1
+xr12n i2n g1p vss rppd w=1u l=98.79u b=0 m=1
 
-xr21p v1p g2p vss rppd w=1u l=139.42u b=0 m=1
-xr21n v1n g2n vss rppd w=1u l=139.42u b=0 m=1
-xr23p v3p g2n vss rppd w=1u l=155.23u b=0 m=1
-xr23n v3n g2p vss rppd w=1u l=155.23u b=0 m=1
+xr21p v1p g2p vss rppd w=1u l=137.70u b=0 m=1
+xr21n v1n g2n vss rppd w=1u l=137.70u b=0 m=1
+xr23p v3p g2n vss rppd w=1u l=153.31u b=0 m=1
+xr23n v3n g2p vss rppd w=1u l=153.31u b=0 m=1
 
-xr32p i2p g3p vss rppd w=1u l=126.55u b=0 m=1
-xr32n i2n g3n vss rppd w=1u l=126.55u b=0 m=1
-xr34p outp g3n vss rppd w=1u l=186.15u b=0 m=1
-xr34n outn g3p vss rppd w=1u l=186.15u b=0 m=1
+xr32p i2p g3p vss rppd w=1u l=124.99u b=0 m=1
+xr32n i2n g3n vss rppd w=1u l=124.99u b=0 m=1
+xr34p outp g3n vss rppd w=1u l=183.86u b=0 m=1
+xr34n outn g3p vss rppd w=1u l=183.86u b=0 m=1
 
-xr43p v3p g4p vss rppd w=1u l=74.88u b=0 m=1
-xr43n v3n g4n vss rppd w=1u l=74.88u b=0 m=1
-xr44p outp g4n vss rppd w=1u l=140.27u b=0 m=1
-xr44n outn g4p vss rppd w=1u l=140.27u b=0 m=1
+xr43p v3p g4p vss rppd w=1u l=73.96u b=0 m=1
+xr43n v3n g4n vss rppd w=1u l=73.96u b=0 m=1
+xr44p outp g4n vss rppd w=1u l=138.54u b=0 m=1
+xr44n outn g4p vss rppd w=1u l=138.54u b=0 m=1
 
 * ESTIMATED WIRE LOADS
 * Taken at 0.1 fF/um from the planned floorplan; they stand until extraction.

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from lpf import spice
+from lpf import measure, spice
 from lpf.bench import common, noise
 
 
@@ -16,7 +17,64 @@ def test_supply_square_is_50_mvpp_at_10_mhz():
     assert wave.endswith(" 100.0n)")
 
 
+def pulse_at(wave, time_ns):
+    low, high, delay, rise, fall, width, period = (float(word.rstrip("n")) for word in wave[6:-1].split())
+    phase = (time_ns - delay) % period
+    if phase < rise:
+        return low + (high - low) * phase / rise
+    if phase < rise + width:
+        return high
+    if phase < rise + width + fall:
+        return high - (high - low) * (phase - rise - width) / fall
+    return low
+
+
+@pytest.mark.parametrize("strobe_ns", [313.9, 5360.2])
+def test_supply_phases_against_the_strobe(strobe_ns):
+    delays = noise.phases(strobe_ns)
+    level = {name: [pulse_at(noise.square(1.2, delay), strobe_ns + step) for step in (-0.5, 0.0, 0.5)]
+             for name, delay in delays.items()}
+    assert level["rising"][1] == pytest.approx(1.2, abs=1e-9)
+    assert level["rising"][0] < level["rising"][1] < level["rising"][2]
+    assert level["falling"][1] == pytest.approx(1.2, abs=1e-9)
+    assert level["falling"][0] > level["falling"][1] > level["falling"][2]
+    assert level["late"] == pytest.approx([1.175] * 3)
+    assert pulse_at(noise.square(1.2, delays["late"]), strobe_ns + 25.0) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_tones_are_differential_through_100_ohm():
+    lines = common.input_sources((500e3, 1e6)).splitlines()
+    assert "vtone0p tone0_p cm sin(0 0.05 500000)" in lines
+    assert "vtone1n tone1_n tone0_n sin(0 -0.05 1e+06)" in lines
+    assert "rinp tone1_p inp 100" in lines and "rinn tone1_n inn 100" in lines
+    assert common.input_sources(()).splitlines()[1:] == ["rinp cm inp 100", "rinn cm inn 100"]
+
+
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER"):
         spice.environment()
+
+
+# NEAREST CODE BY BISECTION
+
+def lowpass_of(cutoff_hz):
+    freq = np.logspace(4, 7, 301)
+    gain = -10 * np.log10(1 + (freq / cutoff_hz) ** 8)
+    return freq, gain
+
+
+@pytest.mark.parametrize("target_hz", [0.6e6, 0.97e6, 1.0e6, 1.31e6, 2.5e6])
+def test_bisection_finds_the_nearest_code(monkeypatch, target_hz):
+    cutoff_of = {code: 2.0e6 / (1 + code / 16) for code in common.CODES}
+    swept = []
+
+    def fake_sweep(folder, codes, vdd, name="codes"):
+        swept.extend(codes)
+        return {code: lowpass_of(cutoff_of[code]) for code in codes}
+
+    monkeypatch.setattr(common, "sweep_codes", fake_sweep)
+    code, responses = common.search_nearest_code(None, 1.2, target_hz)
+    measured = {c: measure.cutoff_below_peak(*lowpass_of(f)) for c, f in cutoff_of.items()}
+    assert code == measure.nearest_code(measured, target_hz)
+    assert len(swept) <= 8 and set(swept) == set(responses)

@@ -91,18 +91,115 @@ def test_phase_margin_needs_a_crossing():
 
 # TONES
 
-def test_rejection_of_two_tones():
+def two_tones(time, low, high, phase=1.0):
+    settled = time >= 4e-6
+    transient = 0.3 * np.exp(-time / 0.3e-6) * np.sin(2 * np.pi * 0.9e6 * time)
+    return (0.35 + low * np.sin(2 * np.pi * 500e3 * time) + high * np.sin(2 * np.pi * 1e6 * time + phase)
+            + np.where(settled, 0.0, transient))
+
+
+def uneven_time(stop):
+    steps = np.tile([0.2e-9, 1.3e-9, 0.5e-9, 3.1e-9], 20000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def test_tone_ratio_over_a_window():
+    time = uneven_time(8e-6)
+    signal = two_tones(time, 0.1, 0.0708)
+    ratio = measure.tone_ratio_db(time, signal, 1e6, 500e3, 4e-6, 6e-6)
+    assert ratio == pytest.approx(20 * np.log10(0.708), abs=0.01)
+    assert measure.tone_ratio_db(time, signal, 500e3, 1e6, 4e-6, 6e-6) == pytest.approx(-ratio, abs=1e-9)
+
+
+def test_tone_amplitude_is_the_peak():
+    time = uneven_time(8e-6)
+    assert measure.tone_amplitude(time, two_tones(time, 0.1, 0.05), 500e3, 4e-6, 6e-6) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_rejection_of_three_tones():
     time = np.linspace(0, 8e-6, 80001)
-    signal = 0.3 + 0.2 * np.sin(2 * np.pi * 250e3 * time) + 0.002 * np.sin(2 * np.pi * 2.5e6 * time + 1)
-    assert measure.rejection_db(time, signal) == pytest.approx(40.0, abs=0.05)
-    swapped = 0.3 + 0.002 * np.sin(2 * np.pi * 250e3 * time) + 0.2 * np.sin(2 * np.pi * 2.5e6 * time)
-    assert measure.rejection_db(time, swapped) == pytest.approx(-40.0, abs=0.05)
+    signal = (0.3 + 0.2 * np.sin(2 * np.pi * 250e3 * time) + 0.14 * np.sin(2 * np.pi * 1e6 * time)
+              + 0.002 * np.sin(2 * np.pi * 2.5e6 * time + 1))
+    assert measure.tone_ratio_db(time, signal, 250e3, 2.5e6, 4e-6, 8e-6) == pytest.approx(40.0, abs=0.01)
 
 
-def test_tone_needs_a_whole_period():
-    time = np.linspace(0, 1e-6, 1000)
-    with pytest.raises(measure.MeasureError, match="shorter"):
-        measure.tone_amplitude(time, np.sin(2 * np.pi * 250e3 * time), 250e3)
+@pytest.mark.parametrize("start, stop", [(4e-6, 5.5e-6), (7e-6, 9e-6), (5e-6, 5e-6)])
+def test_tone_window_must_hold_whole_periods_inside_the_record(start, stop):
+    time = uneven_time(8e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_ratio_db(time, two_tones(time, 0.1, 0.07), 1e6, 500e3, start, stop)
+
+
+def test_missing_reference_tone_fails():
+    time = uneven_time(8e-6)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.tone_ratio_db(time, np.full_like(time, 0.35), 1e6, 500e3, 4e-6, 6e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards"])
+def test_garbled_record_fails(garble):
+    time = uneven_time(8e-6)
+    signal = two_tones(time, 0.1, 0.07)
+    if garble == "nan":
+        signal[500] = np.nan
+    elif garble == "short":
+        signal = signal[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(measure.MeasureError):
+        measure.tone_ratio_db(time, signal, 1e6, 500e3, 4e-6, 6e-6)
+
+
+# CUTOFF FROM A TONE RATIO
+
+def chebyshev_family(freq_tone=1e6, freq_reference=500e3):
+    """Ideal ladder responses with cutoffs from 0.68 to 1.5 MHz, as {code: (ratio_db, cutoff_hz)}."""
+    a, b = ladder.state_matrices()
+    family = {}
+    for code in range(32):
+        cutoff = 1.5e6 * (0.68 / 1.5) ** (code / 31)
+        output = np.abs(ladder.response(np.array([freq_tone, freq_reference]) * 1e6 / cutoff, a, b)[:, 3])
+        family[code] = (20 * np.log10(output[0] / output[1]), cutoff)
+    return family
+
+
+def test_cutoff_from_ratio_of_known_filter():
+    a, b = ladder.state_matrices()
+    output = np.abs(ladder.response(np.array([1e6, 500e3]), a, b)[:, 3])
+    ratio = 20 * np.log10(output[0] / output[1])
+    cutoff, code = measure.cutoff_from_ratio(ratio, chebyshev_family())
+    assert cutoff == pytest.approx(1.0e6, rel=2e-3)
+    assert 15 < code < 17
+
+
+def test_cutoff_from_ratio_in_both_orders():
+    family = chebyshev_family()
+    reversed_family = dict(reversed(list(family.items())))
+    ratio = family[20][0]
+    assert measure.cutoff_from_ratio(ratio, family) == pytest.approx((family[20][1], 20.0), rel=1e-9)
+    assert measure.cutoff_from_ratio(ratio, reversed_family) == pytest.approx((family[20][1], 20.0), rel=1e-9)
+
+
+def test_cutoff_from_ratio_takes_the_low_branch_past_the_ripple():
+    family = chebyshev_family()
+    ratios = [family[code][0] for code in range(32)]
+    assert max(ratios) > ratios[0]
+    cutoff, _ = measure.cutoff_from_ratio(ratios[0], family)
+    assert 1.07e6 < cutoff < 1.3e6
+
+
+@pytest.mark.parametrize("ratio", [3.0, -40.0, float("nan")])
+def test_ratio_outside_the_family_fails(ratio):
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff_from_ratio(ratio, chebyshev_family())
+
+
+def test_cutoff_from_ratio_without_a_family_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff_from_ratio(-3.0, {})
+    with pytest.raises(measure.MeasureError):
+        measure.cutoff_from_ratio(-3.0, {4: (-2.0, np.nan), 5: (-4.0, 0.9e6)})
 
 
 # CODES
@@ -115,6 +212,17 @@ def test_nearest_code_in_both_orders():
 def test_nearest_code_without_codes_fails():
     with pytest.raises(measure.MeasureError):
         measure.nearest_code({})
+
+
+def test_worst_shift_in_both_orders():
+    assert measure.worst_shift(16, [17, 14, 16]) == 2
+    assert measure.worst_shift(16, [16, 14, 17]) == 2
+    assert measure.worst_shift(16, [16, 16, 15]) == 1
+
+
+def test_worst_shift_without_values_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_shift(16, [])
 
 
 def test_code_from_levels_is_lsb_first():

@@ -41,3 +41,25 @@ def test_stepping_warnings_are_not_errors():
 
 def test_failed_operating_point_is_an_error():
     assert spice.ERROR.search("Warning: True gmin stepping failed\nWarning: source stepping failed\n")
+
+
+def test_short_time_reversal_is_not_an_error():
+    log = "Note: x\nError: time reversal (1.063328e-06->1.063263634e-06) in Icarus Shim VPI!\nidd = 1\n"
+    assert spice.failure(log) is None
+
+
+def test_long_time_reversal_is_an_error():
+    log = "Error: time reversal (1.065e-06->1.063e-06) in Icarus Shim VPI!\n"
+    assert "time reversal" in spice.failure(log)
+
+
+def test_reversal_does_not_hide_another_error():
+    log = "Error: time reversal (1.063328e-06->1.063263634e-06) in Icarus Shim VPI!\nError: no such vector\n"
+    assert spice.failure(log) == "Error"
+    assert spice.failure("Error: time reversal (garbled) in Icarus Shim VPI!\n") == "Error"
+
+
+def test_a_cell_defined_twice_is_an_error():
+    # ngspice keeps the first definition, so a deck's own copy of a listed cell
+    # would silently stand aside for the one signoff supplies, or the reverse.
+    assert spice.ERROR.search("Warning: redefinition of .subckt integrator, ignored\n")

@@ -10,7 +10,7 @@ NOISE_BAND = (10e3, 10e6)
 
 def output_noise_uvrms(folder, vdd, code):
     # KLU gives wrong .noise results, so this deck runs on the sparse solver.
-    deck = common.deck_head("output noise", "integrator", "filter") + common.filter_bench(vdd) + f"""
+    deck = common.deck_head("output noise", "filter") + common.filter_bench(vdd) + f"""
 .options sparse
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ echo "onoise_total = $&total"
 
 def recovery_us(folder, vdd, code):
     """Time for both outputs to return within 20 mV of vref after starting at vdd."""
-    deck = common.deck_head("recovery from saturated outputs", "integrator", "filter") + common.filter_bench(vdd) + f"""
+    deck = common.deck_head("recovery from saturated outputs", "filter") + common.filter_bench(vdd) + f"""
 .ic v(outp)={vdd} v(outn)={vdd} v(xfilter.v1p)={vdd} v(xfilter.v1n)={vdd} v(xfilter.i2p)={vdd} v(xfilter.i2n)={vdd} v(xfilter.v3p)={vdd} v(xfilter.v3n)={vdd}
 .control
 set num_threads=1
@@ -49,9 +49,11 @@ wrdata recovery.txt v(outp) v(outn) v(xfilter.v1p) v(xfilter.i2p) v(xfilter.v3p)
 
 def run():
     _, _, folder, vdd = spice.environment()
-    responses = common.sweep_codes(folder, common.CODES, vdd)
-    nearest = measure.nearest_code(common.cutoffs(responses))
-    neighbours = [code for code in (nearest - 1, nearest, nearest + 1) if code in responses]
+    nearest, responses = common.search_nearest_code(folder, vdd)
+    neighbours = [code for code in (nearest - 1, nearest, nearest + 1) if code in common.CODES]
+    missing = [code for code in neighbours if code not in responses]
+    if missing:
+        responses.update(common.sweep_codes(folder, missing, vdd, name="neighbours"))
     common.report(
         code=nearest,
         atten_2p5mhz_db=min(measure.attenuation_db(*responses[code]) for code in neighbours),

@@ -9,7 +9,9 @@ CLOCK_NS = 62.5
 RESET_RELEASE_US = 0.53                   # clear of a clock edge
 CALIBRATION_CLOCKS = 64 + 5 * 16
 CODES = range(32)
-AC_POINTS = "dec 200 10k 10meg"
+AC_POINTS = "dec 50 10k 10meg"
+TONE_V = 0.05                             # each tone, each side
+SETTLE_US = 2.5                           # tone error under 0.1 % of the cutoff
 
 
 @dataclass
@@ -18,6 +20,8 @@ class Calibration:
     done: bool
     idd_off_ma: float
     first_strobe_s: float
+    output: tuple = None                  # time and differential output, with tones
+    window_s: tuple = None
 
 
 def deck_head(title, *levels):
@@ -58,6 +62,13 @@ def filter_bench(vdd):
     ]
     for bit in range(5):
         lines += [f"vb{bit} b{bit}_src 0 dc 0", f"rb{bit} b{bit}_src b{bit} 100"]
+
+    # Newton from zero needs gmin stepping, about 40 s for each operating point
+    # of the extracted filter. The bias nodes are started on the side of the
+    # running state and the ladder nodes at the common mode.
+    ladder = [f"xfilter.{node}{side}" for node in ("g1", "g2", "g3", "g4", "v1", "i2", "v3") for side in "pn"]
+    lines.append(".nodeset v(xbias.nbias)=0.5 v(xbias.pbias)=0.6 "
+                 + " ".join(f"v({node})=0.35" for node in ladder + ["outp", "outn"]))
     return "\n".join(lines) + "\n"
 
 
@@ -67,7 +78,7 @@ def code_alters(code, vdd):
 
 def sweep_codes(folder, codes, vdd, name="codes"):
     """AC of the filter at each code: {code: (freq, gain_db)}."""
-    body = [deck_head("filter response over codes", "integrator", "filter"), filter_bench(vdd), ".control",
+    body = [deck_head("filter response over codes", "filter"), filter_bench(vdd), ".control",
             "set num_threads=1"]
     for code in codes:
         body += [code_alters(code, vdd), f"ac {AC_POINTS}",
@@ -81,32 +92,86 @@ def sweep_codes(folder, codes, vdd, name="codes"):
     return responses
 
 
+def search_nearest_code(folder, vdd, target_hz=1.0e6):
+    """Code nearest the target cutoff by bisection, with the responses it swept: (code, {code: (freq, gain_db)}).
+
+    The cutoff falls as the code rises, so six or seven sweeps find the pair of
+    codes on either side of the target, where all 32 would take four times as long.
+    """
+    responses = {}
+
+    def cutoff(code):
+        if code not in responses:
+            responses.update(sweep_codes(folder, [code], vdd, name=f"search_{code}"))
+        return measure.cutoff_below_peak(*responses[code])
+
+    low, high = min(CODES), max(CODES)
+    if cutoff(low) <= target_hz:
+        return low, responses
+    if cutoff(high) >= target_hz:
+        return high, responses
+    while high - low > 1:
+        middle = (low + high) // 2
+        if cutoff(middle) >= target_hz:
+            low = middle
+        else:
+            high = middle
+    return measure.nearest_code({low: cutoff(low), high: cutoff(high)}, target_hz), responses
+
+
 def cutoffs(responses):
     return {code: measure.cutoff_below_peak(freq, gain) for code, (freq, gain) in responses.items()}
 
 
-def calibrate(folder, vdd, name="calibrate", supply_wave="", stop_us=None):
+def input_sources(tones_hz):
+    """Differential tones in series on the 0.35 V common mode, through 100 ohm a side into inp and inn."""
+    lines = ["vcm cm 0 dc 0.35"]
+    for side, sign in (("p", 1), ("n", -1)):
+        node = "cm"
+        for index, freq in enumerate(tones_hz):
+            lines.append(f"vtone{index}{side} tone{index}_{side} {node} sin(0 {sign * TONE_V:g} {freq:g})")
+            node = f"tone{index}_{side}"
+        lines.append(f"rin{side} {node} in{side} 100")
+    return "\n".join(lines)
+
+
+def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, tones_hz=(), window_us=0.0):
     """Transient of the whole circuit from reset release to a held code.
 
-    Every node starts at zero with the supply already up, a power-up that the
-    bias start-up and the 64-clock wait must ride out. An operating point would
-    leave the comparator latch undecided and, with a wave on the supply, did not
-    always converge.
+    Every node starts at zero. With power_up_us the supply and the reference
+    ramp up over that time and reset is released at its end, otherwise the
+    supply is already up, a power-up that the bias start-up and the 64-clock
+    wait must ride out. An operating point would leave the comparator latch
+    undecided and, with a wave on the supply, did not always converge.
+
+    With tones the differential output is recorded for a window of window_us
+    that opens SETTLE_US after the search ends.
     """
-    done_us = RESET_RELEASE_US + CALIBRATION_CLOCKS * CLOCK_NS * 1e-3
-    stop_us = stop_us or done_us + 1.0
-    read_us = stop_us - 0.05
-    deck = deck_head("calibration of the whole circuit", "integrator", "filter", "sar_logic", "lpf_top") + f"""
-vsupply vdd_src 0 dc {vdd} {supply_wave}
+    reset_us = round(max(RESET_RELEASE_US, power_up_us + 0.03), 4)
+    done_us = round(reset_us + CALIBRATION_CLOCKS * CLOCK_NS * 1e-3, 4)
+    if tones_hz:
+        window = (round(done_us + SETTLE_US, 4), round(done_us + SETTLE_US + window_us, 4))
+        stop_us = round(window[1] + 0.01, 4)
+    else:
+        window = None
+        stop_us = round(done_us + 1.0, 4)
+    done_check_us = window[0] if window else round(stop_us - 0.05, 4)
+    read_us = round(stop_us - 0.005, 4)
+    if power_up_us:
+        supply = f"pwl(0 0 {power_up_us}u {vdd})"
+        reference = f"pwl(0 0 {power_up_us}u 0.35)"
+    else:
+        supply = f"dc {vdd} {supply_wave}"
+        reference = "dc 0.35"
+    deck = deck_head("calibration of the whole circuit", "filter", "sar_logic", "lpf_top") + f"""
+vsupply vdd_src 0 {supply}
 rsupply vdd_src vdd 0.05
-vrefsrc vref_src 0 dc 0.35
+vrefsrc vref_src 0 {reference}
 rref vref_src vref 1k
-vcm cm 0 dc 0.35
-rinp cm inp 100
-rinn cm inn 100
+{input_sources(tones_hz)}
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {CLOCK_NS / 2 - 1}n {CLOCK_NS}n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {RESET_RELEASE_US}u 0 {RESET_RELEASE_US + 0.001}u {vdd})
+vrst rst_src 0 pwl(0 0 {reset_us}u 0 {reset_us + 0.001}u {vdd})
 rrst rst_src rst_n 50
 xdut inp inn outp outn vref clk rst_n done code0 code1 code2 code3 code4 vdd 0 lpf_top
 cloadp outp 0 1p
@@ -114,22 +179,37 @@ cloadn outn 0 1p
 rload outp outn 100k
 .control
 set num_threads=1
+save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe) vsupply#branch
 tran 0.5n {stop_us}u uic
 meas tran idd_off avg i(vsupply) from={done_us + 0.3}u to={stop_us}u
-meas tran done_v find v(done) at={read_us}u
+meas tran done_v find v(done) at={done_check_us}u
 meas tran strobe_at when v(xdut.strobe)={vdd / 2} rise=1
-""" + "\n".join(f"meas tran code{bit}_v find v(code{bit}) at={read_us}u" for bit in range(5)) + """
+""" + "\n".join(f"meas tran code{bit}_v find v(code{bit}) at={read_us}u" for bit in range(5)) + (
+        f"\nwrdata {name}_output.txt v(outp)-v(outn)" if tones_hz else "") + """
 .endc
 .end
 """
     text = spice.run(deck, folder, name)
     levels = [spice.measured(text, f"code{bit}_v") for bit in range(5)]
+    output = spice.read_table(folder / f"{name}_output.txt", 1) if tones_hz else None
     return Calibration(
         code=measure.code_from_levels(levels, vdd / 2),
         done=spice.measured(text, "done_v") > vdd / 2,
         idd_off_ma=-spice.measured(text, "idd_off") * 1e3,
         first_strobe_s=spice.measured(text, "strobe_at"),
+        output=(output[0], output[1][0]) if output else None,
+        window_s=(window[0] * 1e-6, window[1] * 1e-6) if window else None,
     )
+
+
+def whole_circuit_cutoff(calibration, responses, cutoff, tone_hz, reference_hz):
+    """Cutoff of the filter inside lpf_top and its fractional code, from the tone ratio of the calibration's
+    output mapped through the AC ratio of every code at the same two frequencies."""
+    time, output = calibration.output
+    ratio = measure.tone_ratio_db(time, output, tone_hz, reference_hz, *calibration.window_s)
+    family = {code: (measure.gain_at(freq, gain, tone_hz) - measure.gain_at(freq, gain, reference_hz), cutoff[code])
+              for code, (freq, gain) in responses.items()}
+    return measure.cutoff_from_ratio(ratio, family)
 
 
 def report(**figures):

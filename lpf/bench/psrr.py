@@ -8,10 +8,9 @@ AT_HZ = 100e3
 
 def run():
     _, _, folder, vdd = spice.environment()
-    responses = common.sweep_codes(folder, common.CODES, vdd)
-    nearest = measure.nearest_code(common.cutoffs(responses))
+    nearest, responses = common.search_nearest_code(folder, vdd)
 
-    deck = common.deck_head("supply to differential output", "integrator", "filter") + common.filter_bench(vdd) + f"""
+    deck = common.deck_head("supply to differential output", "filter") + common.filter_bench(vdd) + f"""
 .control
 set num_threads=1
 {common.code_alters(nearest, vdd)}

@@ -70,10 +70,9 @@ tune: all
 	signoff sim signoff/filter.toml tune --corner typ
 
 # CROSSINGS
-# The shortest bench of each block at the crossings of the specification's ranges,
-# run once before the corners close and kept out of CI. The tune bench also runs
-# its five mismatch samples where the code once landed 1 LSB high. Each log ends
-# with the exit status of its run, and the target fails if any run failed.
+# Run once before the corners close, outside CI, with the tune bench's mismatch
+# samples where the code once landed 1 LSB high. Each log ends with its run's
+# exit status, and the target fails if any run failed.
 CROSSINGS := slow_cold,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold
 CROSSING_BENCHES := ota ramp startup comparator tune
 CROSSING_JOBS ?= 2

@@ -27,11 +27,17 @@ xlogic clk rst_n cmp code0 code1 code2 code3 code4 strobe ramp_rst tune_en done 
 xcmp ramp vref strobe cmp vdd vss comparator
 
 * CODE LOADS
-xcload0 code0 vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcload1 code1 vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcload2 code2 vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcload3 code3 vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
-xcload4 code4 vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+* Switch gates of the eight filter banks and the replica, one device a line, and the route.
+xgate0 vss code0 vss vss sg13_lv_nmos w=32.5u l=1u ng=4 m=1
+xgate1 vss code1 vss vss sg13_lv_nmos w=65u l=1u ng=8 m=1
+xgate2 vss code2 vss vss sg13_lv_nmos w=130u l=1u ng=16 m=1
+xgate3 vss code3 vss vss sg13_lv_nmos w=260u l=1u ng=32 m=1
+xgate4 vss code4 vss vss sg13_lv_nmos w=520u l=1u ng=64 m=1
+cw_code0 code0 vss 100f
+cw_code1 code1 vss 100f
+cw_code2 code2 vss 100f
+cw_code3 code3 vss 100f
+cw_code4 code4 vss 100f
 
 * BENCH RAMP
 * The charging current falls by ilsb per code step, so the ramp crosses vref at strobe

@@ -88,3 +88,109 @@ Two suspicions could not be shown by calculation and are kept as checks. The OTA
 high, where the common-mode loop acts only through the first stage: the ac bench starts the filter with every
 integrator output at vdd and reports the time to return (recovery_us). A supply edge on the strobe is covered by
 R7.
+
+Second review of the plan
+-------------------------
+
+Two more cases were worked through the plan by hand. Both held and were fixed at their cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The search waits 4 us after rst_n while bias_startup allows 10 us. A bias that is dead until 5.8 us at
+       slow (exact code 9.6), with rst_n released as the supply ramp ends, clears bit 3 with no ramp current
+       and ends at code 7 (1.11 MHz). startup (0 us after a 10 us ramp), chain (38 dB) and tune (which starts
+       from a settled supply) all pass.
+     - blocks cutoff
+     - The startup bench also runs from a supply step with every node at zero and prints the real start-up
+       (1.3 us at slow, the slowest corner), held to at most half the wait by a project row. The chain run
+       starts from a 1 us supply ramp with rst_n released at its end, so the wait is shown at every corner.
+       The wait stays at 64 clocks.
+     - startup bench, bias_startup_step row; chain bench, chain_done and chain_code_error rows
+   * - S2
+     - The cutoff was measured on a second filter whose bits the bench set, so a miswired code bus inside
+       lpf_top passed. With b4 tied to vdd the loop finds 10 at slow and the second filter reads 1.00 MHz,
+       while the filter in lpf_top sits at code 26 (0.61 MHz).
+     - blocks cutoff
+     - tune and chain drive lpf_top with tones during calibration and turn the ratio at 1 MHz into a cutoff
+       through the AC response of every code, so f3db_mhz is a figure of the whole circuit. A scratch copy with
+       b4 tied to vdd read 0.626 MHz at slow.
+     - cutoff row at every corner; planted fault code_bus_swap
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was read with its netlists, benches and CI logs, and a few runs were made on it. The
+circuits held at the four corners; most faults lay in benches that could not fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - chain judged only its tone ratio. A comparator stuck at 1 ends at code 31 (0.68 MHz) and still gives
+       about 57 dB, and a search that never ends passes.
+     - bench cannot catch
+     - chain is a command bench that prints done, the code, the code error and a whole-circuit cutoff from a
+       1 MHz tone, each held by a project row. On scratch copies a comparator stuck at 1 failed chain_cutoff
+       and chain_code_error, and done tied low failed chain_done.
+     - chain bench at every corner
+   * - C2
+     - The ota deck took the wrapped phase at the last unity crossing only, so a loop at -190 degrees reads
+       +170 and passes.
+     - bench cannot catch
+     - The deck writes the complex loop gains and the post takes the unwrapped phase, checks the sign where
+       the loop gain is largest and returns the worst margin over every unity crossing, with tests.
+     - ota bench; tests/test_measure.py and tests/test_ota_post.py
+   * - C3
+     - The ota bench loaded the INT3 slot, while INT4 also drives the 1 pF a side and 100 kOhm output load.
+       With that load the margin was 55.0 degrees at fast and 59.2 at typ.
+     - blocks ota_phase_margin at fast
+     - The bench runs every slot with its own ladder load at codes 0 and 31 and reports the worst. INT4 at code
+       31 is always the worst. The OTA's second stage is 1.5 times wider with 570 uA a side and its Miller
+       capacitor is 0.8 pF. The layout keeps the two bank tops apart.
+     - ota bench in both configurations, every corner
+   * - C4
+     - The ota bench fed every OTA from an ideal 10 uA.
+     - slow_cold figures unrepresentative
+     - Each group of four integrators in the bench is fed from its own bias cell, as on the chip.
+     - ota bench at every corner
+   * - C5
+     - The leaf cells that stay schematic carried no wire loads, and the replica plates add code-dependent
+       capacitance to the ramp.
+     - degrades code_error margin
+     - Estimated wire loads were added to the replica plates, the ramp's control and cascode nodes and the
+       comparator's internal nodes.
+     - tune bench at every corner
+   * - C6
+     - The noise bench never put the falling supply edge on the strobe.
+     - worst case not measured
+     - A third noisy calibration puts the falling edge on the strobe, and the worst of the three shifts is
+       printed.
+     - noise bench at every corner
+   * - C7
+     - The startup bench floored at 0 us.
+     - bench cannot catch
+     - See S1.
+     - startup bench
+   * - C8
+     - At ff MOS with high R and C, -40 C, 1.32 V the loop returned code 11 where 10 is nearest.
+     - degrades code_error margin
+     - See doc/crossings.rst.
+     - crossing record (make crossings)
+
+Also seen: the comparator's kick moves vref by about -5 to +8 mV at the strobe edge and its balance against the
+ramp node holds at one code only, and the sar_loop bench loads each code line with 1 pF where code4 drives
+about 7 pF of switch gates. Both remain open for the datasheet.

@@ -45,6 +45,68 @@ Common-mode offset from the degenerated CMFB pair
    the degenerated pair turns each microampere of error into about 10 mV. Diode and loads now share the 2 um
    finger, and the offset is within 6 mV.
 
+Phase margin lost to the output load
+   The ota bench loaded only the INT3 slot. With INT4's own load (1 pF a side and 100 kOhm) the differential
+   margin at code 31 was 54.2 degrees at fast and 58.7 at typ. A larger nulling resistor (1.5 to 2.5 kOhm) lifted
+   INT4 but cost the lightly loaded slots up to 40 degrees. The second stage and its current source were widened
+   1.5 times (570 uA a side) and the Miller capacitor grown to 0.8 pF: 66 degrees at fast and 65 at ff, 85 C,
+   1.08 V on the schematic, with the unity-gain frequency at 163 MHz at slow.
+
+Bank tops coupled across the array
+   The first layout put both banks in a checkerboard with a top strap of each bank in every row. The two tops
+   (the integrator outputs) had 301 fF between them, which loads the differential loop as 0.6 pF a side, and the
+   extracted margin fell to 58.2 degrees at fast. Moving the straps into the row gaps only halved it, because the
+   TopMetal1 pads of a checkerboard face the other bank on four sides. Whole rows per bank (p n n p p n n p)
+   with one strap a row over its own pads bring the coupling to 28 fF and the margin to 61.5 degrees.
+
+Extracted netlist eight times slower
+   Magic writes every finger and every resistor segment as a device of its own, about 300 transistors a cell,
+   and a calibration transient took 12 minutes against 1.5 on the schematic. The simulated netlist now merges
+   fingers that share all their nets and chains of resistor segments (layout/merge_devices.py), keeping every
+   parasitic capacitor, and the transient takes about 2 minutes.
+
+Slow operating points on the extracted cells
+   Newton from zero failed on the extracted filter and fell back to gmin stepping, 40 to 60 s for each
+   operating point, so a sweep over 32 codes took 20 minutes. The benches now start the bias nodes on the side
+   of the running state and the ladder nodes at 0.35 V with .nodeset, and the operating point takes a few
+   seconds.
+
+Cutoff lowered by the extracted cell
+   With the extracted integrator the cutoff at code 16 fell 1.2 % at typical (0.977 MHz), so the loop's code
+   stood 1 LSB above the nearest at typical and at slow. Every ladder resistor is now 1.23 % shorter.
+
+Layout
+------
+
+Gate bars too close to the strips
+   With conn_gates and full via coverage, the generator's Metal2 gate bar sat 0.105 um from the strip ends
+   (M2.b). The devices are drawn with viasrc 90 and viadrn 90.
+
+Resistor ends shorted
+   R1 and R2 are single pieces, so both end connections rose at the same x and shorted firstp to zerop (seen
+   by LVS). The first end now jogs sideways on Metal3.
+
+Small via pads
+   0.3 um pads on the inner metals broke minimum area (M2.d, M3.d, M4.d). They are now 0.4 um.
+
+N-well gaps between PMOS pieces
+   The generator's own wells on neighbouring PMOS pieces were 0.4 um apart (NW.b needs 0.62 um). One n-well
+   now covers each group of PMOS devices.
+
+Resistors not seen by LVS
+   Magic writes rppd without EXTBlock, and LVS then reports no device. layout/extblock.py adds it over each
+   resistor body in the GDS.
+
+Vias near the MIM
+   Via4 must stay 0.81 um from a MIM (MIM.i) and TopVia1 1.17 um from the MIM contact. Bottom plates leave by a
+   Metal5 tab, and the OTA's capacitor tops by Metal6 to a TopVia1 beside the plate.
+
+Interdigitated pairs shorted to vss
+   Single-finger interdigitated segments put the gate riser within 0.2 um of the bulk via stack at the edge of
+   the group, which shorted cmfb and vcas to vss. The bulk riser moved to the left of each group. The single
+   fingers also unshared the drains and lengthened parallel tracks, so the pairs now alternate in two-finger
+   segments that share a drain, with a quiet track between the two halves of each pair.
+
 Bias and ramp
 -------------
 
@@ -106,3 +168,29 @@ Operating point lost with a wave on the supply
    to a transient operating point, while the quiet run of the same circuit converged. Every calibration now starts
    from zero with the supply up (uic), as at power-up, so the quiet and the noisy runs start alike and no latch is
    left undecided by a failed operating point.
+
+Cutoff measured on a second filter
+   The tune bench took the code from lpf_top and the cutoff from a separate filter whose bits the bench set, so
+   a miswired code bus passed: with b4 tied to vdd inside lpf_top the loop found code 10 at slow and the bench
+   read 1.00 MHz, while the filter in lpf_top sat at code 26 (0.62 MHz). The cutoff now comes from tones on
+   lpf_top's input during calibration, mapped to a cutoff through the AC response of every code.
+
+Chain run that could not fail on the search
+   The chain judged only the ratio of its two tones, so a comparator stuck at 1 (code 31, 0.68 MHz, 56 dB)
+   and a search that never ended both passed. It now judges done, the code against the nearest code and the
+   tone-equivalent code against the code on the bus.
+
+Tone ratio folding back above 1.2 MHz
+   Above about 1.2 MHz both tones sit in the passband ripple and the ratio folds back, so one ratio maps to two
+   cutoffs. The mapping uses only the branch rising from the lowest cutoff, and a ratio on the fold maps above
+   1.07 MHz either way.
+
+Start-up hidden by the supply ramp
+   The startup bench measured from the end of a 10 us supply ramp and printed 0 us at every corner. A supply
+   step shows the real start-up, 1.3 us at slow against the 4 us wait.
+
+Time reversal in the logic co-simulation
+   On the extracted netlist d_cosim reports a step that the analog solver took back after the logic had
+   advanced (67 ps at the first clock edge after reset). The logic sequence of that run was checked and
+   intact, so reversals up to the calibration's largest step (0.5 ns) are tolerated and longer ones fail.
+

@@ -22,19 +22,19 @@ C {lab_pin.sym} 120 90 0 1 {name=l6 lab=clkb}
 C {lab_pin.sym} 120 150 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 120 120 0 1 {name=l8 lab=vss}
 T {half of M1 width} 160 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l9 lab=clkb}
 C {lab_pin.sym} 520 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=vdd}
-T {low Vsd when on at 1.08 V} 560 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 160 0 0 {name=M4 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak tail holds the pair in moderate inversion, decision in 3 to 7 ns} 560 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 160 0 0 {name=M4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 160 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} 420 130 0 1 {name=l14 lab=tail}
 C {lab_pin.sym} 420 190 0 1 {name=l15 lab=dinp}
 C {lab_pin.sym} 420 160 0 1 {name=l16 lab=tail}
-T {L 1u at 0.35 V, WL 16 um2 gives 0.8 mV pair sigma} 460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 160 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WL 16 um2 for 0.8 mV pair sigma, W/L 64 for high gm/Id so the latch offset divides down} 460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 160 0 0 {name=M5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 160 0 0 {name=l17 lab=inn}
 C {lab_pin.sym} 660 130 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 660 190 0 1 {name=l19 lab=dinn}
@@ -208,3 +208,57 @@ C {lab_pin.sym} 2320 90 0 1 {name=l130 lab=out}
 C {lab_pin.sym} 2320 150 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 2320 120 0 1 {name=l132 lab=vss}
 T {half of M24 width} 2360 110 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 1100 0 0 0.2 0.2 {}
+T {0.1 fF/um of estimated route, equal on both sides of the latch. They go when the cell is drawn.} 0 1130 0 0 0.2 0.2 {}
+C {capa.sym} 0 1250 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1220 0 1 {name=l200 lab=tail}
+C {lab_pin.sym} 0 1280 0 1 {name=l201 lab=vss}
+T {20 um across the pair} 40 1240 0 0 0.2 0.2 {}
+C {capa.sym} 450 1250 0 0 {name=Cw2 m=1 value=1.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 450 1220 0 1 {name=l202 lab=dinp}
+C {lab_pin.sym} 450 1280 0 1 {name=l203 lab=vss}
+T {15 um} 490 1240 0 0 0.2 0.2 {}
+C {capa.sym} 900 1250 0 0 {name=Cw3 m=1 value=1.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1220 0 1 {name=l204 lab=dinn}
+C {lab_pin.sym} 900 1280 0 1 {name=l205 lab=vss}
+T {same as dinp} 940 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1350 1250 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1350 1220 0 1 {name=l206 lab=outp}
+C {lab_pin.sym} 1350 1280 0 1 {name=l207 lab=vss}
+T {20 um, latch and buffer} 1390 1240 0 0 0.2 0.2 {}
+C {capa.sym} 0 1450 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1420 0 1 {name=l208 lab=outn}
+C {lab_pin.sym} 0 1480 0 1 {name=l209 lab=vss}
+T {same as outp} 40 1440 0 0 0.2 0.2 {}
+C {capa.sym} 450 1450 0 0 {name=Cw6 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 450 1420 0 1 {name=l210 lab=clkb}
+C {lab_pin.sym} 450 1480 0 1 {name=l211 lab=vss}
+T {40 um to tail and reset gates} 490 1440 0 0 0.2 0.2 {}
+C {capa.sym} 900 1450 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1420 0 1 {name=l212 lab=setb}
+C {lab_pin.sym} 900 1480 0 1 {name=l213 lab=vss}
+T {10 um} 940 1440 0 0 0.2 0.2 {}
+C {capa.sym} 1350 1450 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1350 1420 0 1 {name=l214 lab=resetb}
+C {lab_pin.sym} 1350 1480 0 1 {name=l215 lab=vss}
+T {same as setb} 1390 1440 0 0 0.2 0.2 {}
+C {capa.sym} 0 1650 0 0 {name=Cw9 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1620 0 1 {name=l216 lab=set}
+C {lab_pin.sym} 0 1680 0 1 {name=l217 lab=vss}
+T {10 um to the NOR latch} 40 1640 0 0 0.2 0.2 {}
+C {capa.sym} 450 1650 0 0 {name=Cw10 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 450 1620 0 1 {name=l218 lab=reset}
+C {lab_pin.sym} 450 1680 0 1 {name=l219 lab=vss}
+T {same as set} 490 1640 0 0 0.2 0.2 {}
+C {capa.sym} 900 1650 0 0 {name=Cw11 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1620 0 1 {name=l220 lab=q}
+C {lab_pin.sym} 900 1680 0 1 {name=l221 lab=vss}
+T {10 um} 940 1640 0 0 0.2 0.2 {}
+C {capa.sym} 1350 1650 0 0 {name=Cw12 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1350 1620 0 1 {name=l222 lab=qbar}
+C {lab_pin.sym} 1350 1680 0 1 {name=l223 lab=vss}
+T {same as q} 1390 1640 0 0 0.2 0.2 {}
+C {capa.sym} 0 1850 0 0 {name=Cw13 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1820 0 1 {name=l224 lab=drive}
+C {lab_pin.sym} 0 1880 0 1 {name=l225 lab=vss}
+T {5 um} 40 1840 0 0 0.2 0.2 {}

@@ -139,10 +139,10 @@ C {lab_pin.sym} 820 1320 0 1 {name=l80 sig_type=std_logic lab=out_cascode}
 C {lab_pin.sym} 820 1380 0 1 {name=l81 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 820 1350 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {matches M18} 870 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=R1 w=1e-6 l=241.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=R1 w=1e-6 l=238.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1570 0 1 {name=l83 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 420 1630 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {Rref, l trimmed at typical so the search rounds to the filter's nearest code} 470 1590 0 0 0.2 0.2 {}
+T {Rref, l trimmed at typical for zero code error with the ramp node loads and the comparator delay} 470 1590 0 0 0.2 0.2 {}
 T {RESET} 1200 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=M21 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1350 0 0 {name=l85 sig_type=std_logic lab=rst}
@@ -150,3 +150,45 @@ C {lab_pin.sym} 1220 1320 0 1 {name=l86 sig_type=std_logic lab=ramp}
 C {lab_pin.sym} 1220 1380 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1350 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {92 ohm at slow_cold} 1270 1340 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 1850 0 0 0.2 0.2 {}
+T {0.1 fF/um of estimated route. They go when the cell is drawn.} 0 1880 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1970 0 1 {name=l89 sig_type=std_logic lab=control}
+C {lab_pin.sym} 0 2030 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {80 um, amplifier to both mirror gates} 40 1990 0 0 0.2 0.2 {}
+C {capa.sym} 500 2000 0 0 {name=Cw2 m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 1970 0 1 {name=l91 sig_type=std_logic lab=cascode_bias}
+C {lab_pin.sym} 500 2030 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {60 um to both cascode gates} 540 1990 0 0 0.2 0.2 {}
+C {capa.sym} 1000 2000 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 1970 0 1 {name=l93 sig_type=std_logic lab=ref_cascode}
+C {lab_pin.sym} 1000 2030 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {10 um} 1040 1990 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2000 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 1970 0 1 {name=l95 sig_type=std_logic lab=out_cascode}
+C {lab_pin.sym} 1500 2030 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {10 um} 1540 1990 0 0 0.2 0.2 {}
+C {capa.sym} 0 2200 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2170 0 1 {name=l97 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 0 2230 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {50 um, Rref to the amplifier} 40 2190 0 0 0.2 0.2 {}
+C {capa.sym} 500 2200 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 2170 0 1 {name=l99 sig_type=std_logic lab=ramp}
+C {lab_pin.sym} 500 2230 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {20 um, cascode to reset switch} 540 2190 0 0 0.2 0.2 {}
+C {capa.sym} 1000 2200 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 2170 0 1 {name=l101 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1000 2230 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {20 um} 1040 2190 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2200 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 2170 0 1 {name=l103 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1500 2230 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {20 um} 1540 2190 0 0 0.2 0.2 {}
+C {capa.sym} 0 2400 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2370 0 1 {name=l105 sig_type=std_logic lab=ref_branch}
+C {lab_pin.sym} 0 2430 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {30 um, diode to mirror gate} 40 2390 0 0 0.2 0.2 {}
+C {capa.sym} 500 2400 0 0 {name=Cw10 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 2370 0 1 {name=l107 sig_type=std_logic lab=sense_branch}
+C {lab_pin.sym} 500 2430 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {40 um, diode to three gates} 540 2390 0 0 0.2 0.2 {}

@@ -65,3 +65,29 @@ C {lab_pin.sym} 2020 570 0 1 {name=l30 sig_type=std_logic lab=plate4}
 C {lab_pin.sym} 2020 630 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {1/8 of the filter switch, cuts leakage to vss} 2070 590 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 850 0 0 0.2 0.2 {}
+T {0.1 fF/um of estimated route. A plate load adds to the ramp node while its switch is off. They go when the cell is drawn.} 0 880 0 0 0.2 0.2 {}
+C {capa.sym} 0 1000 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 970 0 1 {name=l33 sig_type=std_logic lab=top}
+C {lab_pin.sym} 0 1030 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {200 um over the array} 40 990 0 0 0.2 0.2 {}
+C {capa.sym} 500 1000 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 970 0 1 {name=l35 sig_type=std_logic lab=plate0}
+C {lab_pin.sym} 500 1030 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {30 um to one unit} 540 990 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1000 0 0 {name=Cw3 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1000 970 0 1 {name=l37 sig_type=std_logic lab=plate1}
+C {lab_pin.sym} 1000 1030 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {40 um to two units} 1040 990 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1000 0 0 {name=Cw4 m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 970 0 1 {name=l39 sig_type=std_logic lab=plate2}
+C {lab_pin.sym} 1500 1030 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {60 um to four units} 1540 990 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1170 0 1 {name=l41 sig_type=std_logic lab=plate3}
+C {lab_pin.sym} 0 1230 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {100 um to eight units} 40 1190 0 0 0.2 0.2 {}
+C {capa.sym} 500 1200 0 0 {name=Cw6 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 1170 0 1 {name=l43 sig_type=std_logic lab=plate4}
+C {lab_pin.sym} 500 1230 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {150 um to sixteen units} 540 1190 0 0 0.2 0.2 {}

@@ -1,0 +1,245 @@
+Corner crossings
+================
+
+The four locked corners pair each process corner with its own end of supply, temperature and passives. The
+specification's ranges also allow the crossings below, where those ends meet the other way. Before the corners
+count as closed, the shortest bench of each block runs once at every crossing. These runs are kept out of CI.
+The crossings are corners of crossings/crossings.toml, which includes signoff/filter.toml, and `make crossings`
+runs the ota, ramp, startup, comparator and tune benches at all five and writes each bench's log and tables under
+build/crossings/. It also runs the five mismatch samples of the tune bench at fast_high_rc_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - R and C
+     - Temperature
+     - Supply
+   * - slow_cold (locked corner)
+     - ss
+     - wcs
+     - -40 C
+     - 1.08 V
+   * - fast_hot_low
+     - ff
+     - bcs
+     - 85 C
+     - 1.08 V
+   * - slow_low_rc_hot
+     - ss
+     - bcs
+     - 85 C
+     - 1.08 V
+   * - slow_low_rc_cold
+     - ss
+     - bcs
+     - -40 C
+     - 1.08 V
+   * - fast_high_rc_cold
+     - ff
+     - wcs
+     - -40 C
+     - 1.32 V
+
+Results
+-------
+
+The figures below come from one run of `make crossings` with the integrator from its extracted layout and every
+other block from its schematic. The limits are the specification's. The comparator's offset row is a sigma over
+mismatch samples at typical (1.13 mV over 20 samples against 1.6 mV), so at the crossings the comparator bench
+prints its nominal figures only, which have no limit.
+
+.. list-table:: Tune bench
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Nearest
+     - Cutoff (MHz)
+     - Idle current (mA)
+     - Status
+   * - slow_cold
+     - 10
+     - 10
+     - 0.999
+     - 3.67
+     - met
+   * - fast_hot_low
+     - 23
+     - 23
+     - 0.989
+     - 8.35
+     - met
+   * - slow_low_rc_hot
+     - 23
+     - 23
+     - 0.991
+     - 7.82
+     - met
+   * - slow_low_rc_cold
+     - 24
+     - 24
+     - 0.992
+     - 4.76
+     - met
+   * - fast_high_rc_cold
+     - 10
+     - 10
+     - 1.001
+     - 4.52
+     - met
+
+The five mismatch samples at fast_high_rc_cold all returned code 10, the nearest, with cutoffs from 0.999 to
+1.001 MHz.
+
+.. list-table:: OTA bench, worst slot and code (INT4 at code 31 wherever it ran)
+   :header-rows: 1
+
+   * - Crossing
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - CMFB margin (deg)
+     - Status
+   * - slow_cold
+     - 145.2
+     - 70.0
+     - 61.2
+     - met
+   * - fast_hot_low
+     - 197.3
+     - 59.98
+     - 57.6
+     - missed
+   * - slow_low_rc_hot
+     - none
+     - none
+     - none
+     - failed run
+   * - slow_low_rc_cold
+     - 185.6
+     - 62.2
+     - 53.5
+     - met
+   * - fast_high_rc_cold
+     - 185.3
+     - 69.5
+     - 67.1
+     - met
+
+.. list-table:: Ramp, startup and comparator benches
+   :header-rows: 1
+
+   * - Crossing
+     - Ramp loop margin (deg)
+     - Mirror ratio at vref
+     - Bias settling after a step (us)
+     - Comparator delay (ns)
+     - Kick on vref (mV pp)
+     - Status
+   * - slow_cold
+     - 59.9
+     - 1.0000
+     - 0.83
+     - 5.8
+     - 10.3
+     - met
+   * - fast_hot_low
+     - 67.3
+     - 0.9987
+     - 1.19
+     - 5.2
+     - 17.4
+     - met
+   * - slow_low_rc_hot
+     - 69.5
+     - 1.0000
+     - 1.26
+     - 6.7
+     - 13.2
+     - met
+   * - slow_low_rc_cold
+     - 64.1
+     - 1.0000
+     - 0.85
+     - 5.8
+     - 12.1
+     - met
+   * - fast_high_rc_cold
+     - 54.8
+     - 1.0000
+     - 0.58
+     - 3.2
+     - 22.6
+     - met
+
+The ramp loop needs 45 degrees and the bias 2 us after a step. The bias settles before the end of the 10 us
+supply ramp at every crossing (settle_us is 0).
+
+Open at the crossings
+---------------------
+
+- The integrator's loop margin at fast_hot_low is 59.98 degrees in INT4 at code 31, just under the 60 degrees of
+  the specification. No locked corner combines fast MOS with the hot end and the low supply, so this is listed and
+  not a row.
+- The ota bench did not run through at slow_low_rc_hot. Its post found the loop gain's phase at 136 degrees where
+  the magnitude is largest and stopped, which is a failed run, not a pass.
+
+Code 1 LSB high at fast_high_rc_cold
+------------------------------------
+
+The circuit as it first landed (schematic integrator) returned code 11 at fast_high_rc_cold, where 10 is nearest
+(1.0125 MHz at 10, 0.9759 MHz at 11), and its five mismatch samples spread from 9 to 11. The other three crossings
+returned the nearest code.
+
+We located the error with two hand-run decks. The first is the filter's AC response at every code, from which the
+filter's continuous code for 1.00 MHz follows by interpolating 1/f. The loop must land 0.5 above it, because the
+replica's 16 fixed units sit half a unit under the filter's, and the search truncates. The second is a transient
+of the bias, ramp, replica and comparator with the logic's timing at a fixed code, with a stepped offset source
+in series with the comparator's vref input. The step at which the decision flips gives the ramp as the comparator
+sees it, and the ramp at the strobe edge is read in the same run. Two neighbouring codes then give the loop's own
+continuous code.
+
+.. list-table:: The loop as landed (LSB)
+   :header-rows: 1
+
+   * - Corner
+     - Filter's code plus 0.5
+     - Loop's code
+     - Ramp at the strobe edge alone
+     - Comparator's shift
+   * - typ
+     - 16.14
+     - 16.38 (+0.24)
+     - 15.74 (-0.40)
+     - +0.64
+   * - fast_high_rc_cold
+     - 10.83
+     - 10.98 (+0.15)
+     - 10.44 (-0.40)
+     - +0.54
+
+The ramp side at the strobe edge is off by the same 0.40 LSB at the crossing and at typical. That figure holds
+the ramp current, the mirror, Rref against the ladder resistors, leakage and charge of the replica, and the OTA's
+bandwidth as it moves the filter's code, and together they are no different at this crossing. The comparator's
+shift (its kick on the undriven ramp node and the ramp's travel during its decision) is also alike. The whole loop ran
+about 0.2 LSB high at both corners, a bias left by the Rref trim, which had only to round typical to code 16. At
+this crossing the filter's exact point lies 0.17 LSB under a rounding point, so 0.15 LSB in the hand deck and a
+little more in the whole circuit were enough for code 11.
+
+Two more faults showed on the way:
+
+- The comparator's offset was far over the 1.6 mV budget. Of 20 samples on benches/comparator.sp, 17 fell within
+  its 8 mV span with a sigma of 4.4 mV and three fell outside. This accounts for the spread from 9 to 11, since
+  one LSB is 13 mV of ramp at this code.
+- The comparator's shift varied from 0.29 LSB (slow_cold) to 0.97 LSB (fast) over the eight corners. It grew with
+  the supply and the speed of the MOS, as did its kick on vref (11 to 31 mV peak to peak). vref is driven through
+  1 kOhm and recovers before the decision, while the ramp node is not driven and keeps its share.
+
+The fixes went into the comparator and the ramp. The comparator's input pair is now 32 um by 0.5 um behind a
+2 um by 1 um tail, so it runs in moderate inversion and divides the latch's mismatch down. Its offset sigma is
+1.13 mV at typical and 1.26 mV at fast_high_rc_cold (20 samples each), and its shift lies between 0.22 and 0.34 LSB at the eight corners. With the estimated wire loads added to
+the replica, the ramp and the comparator, Rref was retrimmed from 241.3 um to 238.4 um for zero code error at
+typical. Against the schematic filter the loop's error then lies between -0.05 LSB (fast_high_rc_cold) and
++0.41 LSB (slow_low_rc_hot) at the eight corners, and at fast_high_rc_cold the loop's code is 10.79 against
+10.83. The crossing run above returns code 10 there.

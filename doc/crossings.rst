@@ -179,11 +179,16 @@ supply ramp at every crossing (settle_us is 0).
 Open at the crossings
 ---------------------
 
+Both are listed in signoff/pending.
+
 - The integrator's loop margin at fast_hot_low is 59.98 degrees in INT4 at code 31, just under the 60 degrees of
   the specification. No locked corner combines fast MOS with the hot end and the low supply, so this is listed and
   not a row.
-- The ota bench did not run through at slow_low_rc_hot. Its post found the loop gain's phase at 136 degrees where
-  the magnitude is largest and stopped, which is a failed run, not a pass.
+- The ota bench did not run through at slow_low_rc_hot. Its post stopped on the common-mode loop of INT1 to INT4
+  at code 0: the loop gain read at the CMFB reference gate is near one at low frequency and largest (8 to 11) near
+  15 MHz, at about 130 degrees, and the bench rejects a loop whose sign it cannot confirm. The differential loops
+  of that run read 63 to 79 degrees. Whether the common-mode loop is weak at this crossing or the injection at
+  the reference gate no longer stands for the loop is not found yet.
 
 Code 1 LSB high at fast_high_rc_cold
 ------------------------------------

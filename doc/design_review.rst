@@ -171,8 +171,9 @@ circuits held at the four corners; most faults lay in benches that could not fai
      - The leaf cells that stay schematic carried no wire loads, and the replica plates add code-dependent
        capacitance to the ramp.
      - degrades code_error margin
-     - Estimated wire loads were added to the replica plates, the ramp's control and cascode nodes and the
-       comparator's internal nodes.
+     - Estimated wire loads at 0.1 fF/um were added to the replica top and plates (20 fF and 3 to 15 fF), ten
+       nodes of the ramp and thirteen of the comparator, equal on both sides. Rref was trimmed again for zero
+       loop error at typical.
      - tune bench at every corner
    * - C6
      - The noise bench never put the falling supply edge on the strobe.
@@ -188,7 +189,10 @@ circuits held at the four corners; most faults lay in benches that could not fai
    * - C8
      - At ff MOS with high R and C, -40 C, 1.32 V the loop returned code 11 where 10 is nearest.
      - degrades code_error margin
-     - See doc/crossings.rst.
+     - Nothing was specific to the crossing. The whole loop ran 0.2 LSB high, a bias left by the first Rref
+       trim, and the filter's exact code there sits 0.17 LSB below a rounding point. With Rref trimmed for zero
+       error at typical, the crossing returns code 10 in the nominal run and in all five mismatch samples
+       (doc/crossings.rst).
      - crossing record (make crossings)
 
 Also seen: the comparator's kick moves vref by about -5 to +8 mV at the strobe edge and its balance against the

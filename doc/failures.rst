@@ -152,8 +152,26 @@ Unknown band of the input bridge
 
 Comparator offset over budget
    Larger latch devices raised the offset sigma (5.6 mV with both cross-coupled pairs at 8u/1u), so the latch went
-   back to 4u/0.5u. The offset sigma is still about 1.9 mV in ten hand-run mismatch samples against a 1.6 mV
-   budget. It stays listed in signoff/pending.
+   back to 4u/0.5u. The comparator bench then showed a sigma of 4.4 mV over 20 samples, not the 1.9 mV of ten
+   earlier hand-run samples. The PMOS pair ran at about 0.45 V of overdrive behind a strong tail (gm/Id near 4),
+   so latch and reset mismatch reached the input almost undivided. A 2u/1u tail with a 32u/0.5u pair of the same
+   area brings the sigma to 1.13 mV. A weaker 1u/2u tail gave 0.77 mV but decided too slowly.
+
+Decision time as code error
+   The ramp keeps rising while the comparator decides, so its decision time shifts the loop. A 6 to 13 ns decision
+   moved the loop by 0.26 to 0.70 LSB depending on the corner and left fast one code low. The present comparator
+   decides in 3 to 7 ns, a shift of 0.22 to 0.34 LSB.
+
+Kickback that varies with the corner
+   vref recovers through its 1 kOhm source, but the undriven ramp node keeps its share of the kick. With the first
+   comparator the resulting shift ran from 0.29 LSB at slow_cold to 0.97 LSB at fast. The smaller pair of the
+   present comparator kicks less.
+
+Biased Rref trim
+   The first Rref trim only had to round typical to code 16, and it left the loop 0.24 LSB high. At ff MOS with
+   high R and C, -40 C, 1.32 V the filter's exact code sits 0.17 LSB below a rounding point, so the loop returned
+   11 where 10 was nearest. Rref is now trimmed for zero loop error at typical (61.30 kOhm), and that crossing
+   returns 10 in all five mismatch samples.
 
 Whole circuit
 -------------

@@ -13,23 +13,14 @@ def run():
     calibration = common.calibrate(folder, vdd, name="chain", power_up_us=POWER_UP_US,
                                    tones_hz=(PASS_HZ, CUTOFF_HZ, STOP_HZ), window_us=WINDOW_US)
 
-    responses = common.sweep_codes(folder, common.CODES, vdd)
-    cutoff = common.cutoffs(responses)
-    ideal = measure.nearest_code(cutoff)
-    whole, tone_code = common.whole_circuit_cutoff(calibration, responses, cutoff, CUTOFF_HZ, PASS_HZ)
+    figures = common.tuned_figures(folder, vdd, calibration, CUTOFF_HZ, PASS_HZ)
     time, output = calibration.output
     common.report(
         done=int(calibration.done),
-        code=calibration.code,
-        ideal_code=ideal,
-        code_error_lsb=abs(calibration.code - ideal),
-        f3db_mhz=whole / 1e6,
-        ac_f3db_mhz=cutoff[calibration.code] / 1e6,
-        tone_code=tone_code,
-        tone_code_error_lsb=abs(tone_code - calibration.code),
+        **figures,
+        tone_code_error_lsb=abs(figures["tone_code"] - calibration.code),
         rejection_db=measure.tone_ratio_db(time, output, PASS_HZ, STOP_HZ, *calibration.window_s),
     )
-
 
 if __name__ == "__main__":
     common.main(run)

@@ -212,6 +212,22 @@ def whole_circuit_cutoff(calibration, responses, cutoff, tone_hz, reference_hz):
     return measure.cutoff_from_ratio(ratio, family)
 
 
+def tuned_figures(folder, vdd, calibration, tone_hz, reference_hz):
+    """Code, its error against the nearest code and the whole-circuit cutoff of a finished calibration."""
+    responses = sweep_codes(folder, CODES, vdd)
+    cutoff = cutoffs(responses)
+    ideal = measure.nearest_code(cutoff)
+    whole, tone_code = whole_circuit_cutoff(calibration, responses, cutoff, tone_hz, reference_hz)
+    return {
+        "code": calibration.code,
+        "ideal_code": ideal,
+        "code_error_lsb": abs(calibration.code - ideal),
+        "f3db_mhz": whole / 1e6,
+        "ac_f3db_mhz": cutoff[calibration.code] / 1e6,
+        "tone_code": tone_code,
+    }
+
+
 def report(**figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -36,7 +36,7 @@ $(BUILD)/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
 # Simulation netlist: Magic's capacitance-only extraction, with each device's
 # fingers and each folded resistor merged.
 $(BUILD)/extracted/integrator_merged.spice: $(BUILD)/layout/integrator.gds $(BUILD)/layout/integrator.spice layout/extract.tcl layout/merge_devices.py
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $(@D)/integrator_magic.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/extracted/magic.log
 	python3 layout/merge_devices.py $(BUILD)/extracted/integrator_magic.spice $(BUILD)/layout/integrator.spice $@
 

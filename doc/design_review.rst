@@ -195,6 +195,7 @@ circuits held at the four corners; most faults lay in benches that could not fai
        (doc/crossings.rst).
      - crossing record (make crossings)
 
-Also seen: the comparator's kick moves vref by about -5 to +8 mV at the strobe edge and its balance against the
-ramp node holds at one code only, and the sar_loop bench loads each code line with 1 pF where code4 drives
-about 7 pF of switch gates. Both remain open for the datasheet.
+Also seen: the sar_loop bench loaded each code line with 1 pF where code4 drives about 7 pF of switch gates. It
+now loads each line with its banks' gate capacitance. The comparator's kick moves vref by a few millivolts at the
+strobe edge, and its balance against the ramp node holds at one code only. The comparator bench prints the kick
+(kick_mv), but its effect on the decision at the extreme codes is not measured yet.

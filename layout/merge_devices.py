@@ -159,12 +159,13 @@ def merge(text, subckt):
     if len(transistors) + len(resistors) + len(capacitors) + len(mims) != len(devices):
         raise NetlistError("unexpected device model in " + ", ".join(sorted({d[2] for d in devices})))
 
-    fixed = set(ports)
+    fixed = set()
     for _, nets, _, _ in transistors + mims:
         fixed.update(nets)
-    missing = [port for port in ports if port not in fixed]
+    missing = [port for port in ports if port not in fixed and not any(port in d[1][:2] for d in resistors)]
     if missing:
         raise NetlistError(f"ports with no device in the extraction: {missing}")
+    fixed.update(ports)
     resistor_lines, moved = merge_resistors(resistors, fixed)
     mim_lines = [f"{name} {' '.join(nets)} {model} " + " ".join(f"{k}={v}" for k, v in params.items())
                  for name, nets, model, params in mims]

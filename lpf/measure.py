@@ -7,16 +7,17 @@ class MeasureError(ValueError):
     pass
 
 
-def _curve(freq, values):
-    freq = np.asarray(freq, dtype=float)
+def _curve(axis, values, name="frequency"):
+    """Checked arrays of a sampled curve: a 1-D axis that rises strictly and finite values of the same shape."""
+    axis = np.asarray(axis, dtype=float)
     values = np.asarray(values)
-    if freq.ndim != 1 or freq.size < 3 or values.shape != freq.shape:
-        raise MeasureError(f"need matching 1-D frequency and value arrays, got {freq.shape} and {values.shape}")
-    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(values)):
-        raise MeasureError("response holds NaN or infinite points")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies must rise strictly")
-    return freq, values
+    if axis.ndim != 1 or axis.size < 3 or values.shape != axis.shape:
+        raise MeasureError(f"need matching 1-D {name} and value arrays, got {axis.shape} and {values.shape}")
+    if not np.all(np.isfinite(axis)) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} curve holds NaN or infinite points")
+    if np.any(np.diff(axis) <= 0):
+        raise MeasureError(f"{name} must rise strictly")
+    return axis, values
 
 
 def cutoff_below_peak(freq, gain_db, drop_db=3.0):
@@ -54,13 +55,13 @@ def ripple_pp_db(freq, gain_db, up_to_hz=0.8e6):
     return float(band.max() - band.min())
 
 
-def _crossings(freq, magnitude):
+def _crossings(magnitude):
     """Indices i where the magnitude passes through one between points i - 1 and i."""
     above = magnitude > 1
     return np.nonzero(above[1:] != above[:-1])[0] + 1
 
 
-def _at_unity(freq, magnitude, values, i):
+def _at_unity(magnitude, values, i):
     m0, m1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
     t = m0 / (m0 - m1)
     return values[i - 1] + t * (values[i] - values[i - 1])
@@ -78,36 +79,31 @@ def phase_margin_deg(freq, loop_gain):
     peak = int(np.argmax(magnitude))
     if magnitude[peak] <= 1:
         raise MeasureError("loop gain never rises above unity")
-    crossings = _crossings(freq, magnitude)
+    crossings = _crossings(magnitude)
     if not np.any(magnitude[crossings] < 1):
         raise MeasureError("loop gain never falls to unity")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360.0 * np.round(phase[peak] / 360.0)
     if abs(phase[peak]) > 90:
         raise MeasureError(f"loop gain has phase {phase[peak]:.0f} deg at its largest, so its sign is wrong")
-    return float(min(180.0 - abs(_at_unity(freq, magnitude, phase, i)) for i in crossings))
+    return float(min(180.0 - abs(_at_unity(magnitude, phase, i)) for i in crossings))
 
 
 def unity_frequency(freq, gain):
     """Highest frequency at which a gain magnitude falls through one."""
     freq, gain = _curve(freq, gain)
     magnitude = np.abs(gain)
-    falls = [i for i in _crossings(freq, magnitude) if magnitude[i] < 1]
+    falls = [i for i in _crossings(magnitude) if magnitude[i] < 1]
     if not falls:
         raise MeasureError("gain never falls through unity")
-    return float(np.exp(_at_unity(freq, magnitude, np.log(freq), falls[-1])))
+    return float(np.exp(_at_unity(magnitude, np.log(freq), falls[-1])))
 
 
 def tone_amplitude(time, signal, tone_hz, start_s, stop_s):
     """Amplitude of one tone by a DFT over start_s..stop_s, which must hold a whole number of its periods."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 16:
-        raise MeasureError("need matching 1-D time and signal arrays")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
-        raise MeasureError("record holds NaN or infinite points")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise strictly")
+    time, signal = _curve(time, np.asarray(signal, dtype=float), "time")
+    if time.size < 16:
+        raise MeasureError("need at least 16 points of time and signal")
     if not time[0] <= start_s < stop_s <= time[-1] * (1 + 1e-9):
         raise MeasureError(f"window {start_s}..{stop_s} s lies outside the record {time[0]}..{time[-1]} s")
     periods = (stop_s - start_s) * tone_hz

@@ -3,7 +3,7 @@
 import sys
 from dataclasses import dataclass
 
-from lpf import measure, spice
+from lpf import measure, model, spice
 
 CLOCK_NS = 62.5
 RESET_RELEASE_US = 0.53                   # clear of a clock edge
@@ -179,11 +179,12 @@ cloadn outn 0 1p
 rload outp outn 100k
 .control
 set num_threads=1
-save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe) vsupply#branch
+save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe) vsupply#branch v(xdut.ramp) v(vref) v(rst_n)
 tran 0.5n {stop_us}u uic
 meas tran idd_off avg i(vsupply) from={done_us + 0.3}u to={stop_us}u
 meas tran done_v find v(done) at={done_check_us}u
 meas tran strobe_at when v(xdut.strobe)={vdd / 2} rise=1
+wrdata {name}_sequence.txt v(rst_n) v(xdut.ramp) v(vref) v(xdut.strobe) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
 """ + "\n".join(f"meas tran code{bit}_v find v(code{bit}) at={read_us}u" for bit in range(5)) + (
         f"\nwrdata {name}_output.txt v(outp)-v(outn)" if tones_hz else "") + """
 .endc
@@ -236,6 +237,6 @@ def report(**figures):
 def main(body):
     try:
         body()
-    except (spice.SimulationError, measure.MeasureError) as failure:
+    except (spice.SimulationError, measure.MeasureError, model.ModelError) as failure:
         print(f"bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -4,261 +4,333 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=inn}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=clk}
-C {opin.sym} -200 120 0 0 {name=p4 lab=out}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 80 0 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} 120 -30 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 120 30 0 1 {name=l3 lab=clkb}
-C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vdd}
-T {drives tail and 4 reset gates} 160 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 120 0 0 {name=l5 lab=clk}
-C {lab_pin.sym} 120 90 0 1 {name=l6 lab=clkb}
-C {lab_pin.sym} 120 150 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 120 120 0 1 {name=l8 lab=vss}
-T {half of M1 width} 160 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 0 0 0 {name=l9 lab=clkb}
-C {lab_pin.sym} 520 -30 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 520 30 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 520 0 0 1 {name=l12 lab=vdd}
-T {weak tail holds the pair in moderate inversion, decision in 3 to 7 ns} 560 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 160 0 0 {name=M4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 160 0 0 {name=l13 lab=inp}
-C {lab_pin.sym} 420 130 0 1 {name=l14 lab=tail}
-C {lab_pin.sym} 420 190 0 1 {name=l15 lab=dinp}
-C {lab_pin.sym} 420 160 0 1 {name=l16 lab=tail}
-T {WL 16 um2 for 0.8 mV pair sigma, W/L 64 for high gm/Id so the latch offset divides down} 460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 160 0 0 {name=M5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 160 0 0 {name=l17 lab=inn}
-C {lab_pin.sym} 660 130 0 1 {name=l18 lab=tail}
-C {lab_pin.sym} 660 190 0 1 {name=l19 lab=dinn}
-C {lab_pin.sym} 660 160 0 1 {name=l20 lab=tail}
-T {matched to M4} 700 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 320 0 0 {name=l21 lab=outp}
-C {lab_pin.sym} 420 290 0 1 {name=l22 lab=dinp}
-C {lab_pin.sym} 420 350 0 1 {name=l23 lab=outn}
-C {lab_pin.sym} 420 320 0 1 {name=l24 lab=vdd}
-T {long L for latch matching} 460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 320 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 320 0 0 {name=l25 lab=outn}
-C {lab_pin.sym} 660 290 0 1 {name=l26 lab=dinn}
-C {lab_pin.sym} 660 350 0 1 {name=l27 lab=outp}
-C {lab_pin.sym} 660 320 0 1 {name=l28 lab=vdd}
-T {matched to M6} 700 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 480 0 0 {name=l29 lab=outp}
-C {lab_pin.sym} 420 450 0 1 {name=l30 lab=outn}
-C {lab_pin.sym} 420 510 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 420 480 0 1 {name=l32 lab=vss}
-T {WL 2 um2, offset divided by pair gain} 460 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 480 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 480 0 0 {name=l33 lab=outn}
-C {lab_pin.sym} 660 450 0 1 {name=l34 lab=outp}
-C {lab_pin.sym} 660 510 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 660 480 0 1 {name=l36 lab=vss}
-T {matched to M8} 700 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 160 0 0 {name=l37 lab=clkb}
-C {lab_pin.sym} 920 130 0 1 {name=l38 lab=dinp}
-C {lab_pin.sym} 920 190 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 920 160 0 1 {name=l40 lab=vss}
-T {minimum, reset time not critical} 960 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 160 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 160 0 0 {name=l41 lab=clkb}
-C {lab_pin.sym} 1140 130 0 1 {name=l42 lab=dinn}
-C {lab_pin.sym} 1140 190 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1140 160 0 1 {name=l44 lab=vss}
-T {same as M10 for balance} 1180 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 320 0 0 {name=l45 lab=clkb}
-C {lab_pin.sym} 920 290 0 1 {name=l46 lab=outn}
-C {lab_pin.sym} 920 350 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 920 320 0 1 {name=l48 lab=vss}
-T {minimum, reset time not critical} 960 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 320 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 320 0 0 {name=l49 lab=clkb}
-C {lab_pin.sym} 1140 290 0 1 {name=l50 lab=outp}
-C {lab_pin.sym} 1140 350 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1140 320 0 1 {name=l52 lab=vss}
-T {same as M12 for balance} 1180 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 520 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 520 0 0 {name=l53 lab=outp}
-C {lab_pin.sym} 920 490 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 920 550 0 1 {name=l55 lab=setb}
-C {lab_pin.sym} 920 520 0 1 {name=l56 lab=vdd}
-T {small load, reset state on both sides} 960 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 640 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 640 0 0 {name=l57 lab=outp}
-C {lab_pin.sym} 920 610 0 1 {name=l58 lab=setb}
-C {lab_pin.sym} 920 670 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 920 640 0 1 {name=l60 lab=vss}
-T {small load, reset state on both sides} 960 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 520 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 520 0 0 {name=l61 lab=setb}
-C {lab_pin.sym} 1140 490 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 1140 550 0 1 {name=l63 lab=set}
-C {lab_pin.sym} 1140 520 0 1 {name=l64 lab=vdd}
-T {minimum pair} 1180 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 640 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 640 0 0 {name=l65 lab=setb}
-C {lab_pin.sym} 1140 610 0 1 {name=l66 lab=set}
-C {lab_pin.sym} 1140 670 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1140 640 0 1 {name=l68 lab=vss}
-T {minimum pair} 1180 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 780 0 0 {name=l69 lab=outn}
-C {lab_pin.sym} 920 750 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 920 810 0 1 {name=l71 lab=resetb}
-C {lab_pin.sym} 920 780 0 1 {name=l72 lab=vdd}
-T {same as M26} 960 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 900 0 0 {name=l73 lab=outn}
-C {lab_pin.sym} 920 870 0 1 {name=l74 lab=resetb}
-C {lab_pin.sym} 920 930 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 920 900 0 1 {name=l76 lab=vss}
-T {same as M27} 960 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 780 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 780 0 0 {name=l77 lab=resetb}
-C {lab_pin.sym} 1140 750 0 1 {name=l78 lab=vdd}
-C {lab_pin.sym} 1140 810 0 1 {name=l79 lab=reset}
-C {lab_pin.sym} 1140 780 0 1 {name=l80 lab=vdd}
-T {same as M28} 1180 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 900 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 900 0 0 {name=l81 lab=resetb}
-C {lab_pin.sym} 1140 870 0 1 {name=l82 lab=reset}
-C {lab_pin.sym} 1140 930 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1140 900 0 1 {name=l84 lab=vss}
-T {same as M29} 1180 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 0 0 0 {name=l85 lab=reset}
-C {lab_pin.sym} 1420 -30 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 1420 30 0 1 {name=l87 lab=qtop}
-C {lab_pin.sym} 1420 0 0 1 {name=l88 lab=vdd}
-T {series pair, twice NMOS width} 1460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 120 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 120 0 0 {name=l89 lab=qbar}
-C {lab_pin.sym} 1420 90 0 1 {name=l90 lab=qtop}
-C {lab_pin.sym} 1420 150 0 1 {name=l91 lab=q}
-C {lab_pin.sym} 1420 120 0 1 {name=l92 lab=vdd}
-T {series pair, twice NMOS width} 1460 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 240 0 0 {name=l93 lab=reset}
-C {lab_pin.sym} 1420 210 0 1 {name=l94 lab=q}
-C {lab_pin.sym} 1420 270 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 1420 240 0 1 {name=l96 lab=vss}
-T {minimum drive} 1460 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 360 0 0 {name=l97 lab=qbar}
-C {lab_pin.sym} 1420 330 0 1 {name=l98 lab=q}
-C {lab_pin.sym} 1420 390 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1420 360 0 1 {name=l100 lab=vss}
-T {minimum drive} 1460 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 0 0 0 {name=l101 lab=set}
-C {lab_pin.sym} 1720 -30 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 1720 30 0 1 {name=l103 lab=qbartop}
-C {lab_pin.sym} 1720 0 0 1 {name=l104 lab=vdd}
-T {same as M14} 1760 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 120 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 120 0 0 {name=l105 lab=q}
-C {lab_pin.sym} 1720 90 0 1 {name=l106 lab=qbartop}
-C {lab_pin.sym} 1720 150 0 1 {name=l107 lab=qbar}
-C {lab_pin.sym} 1720 120 0 1 {name=l108 lab=vdd}
-T {same as M15} 1760 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 240 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 240 0 0 {name=l109 lab=set}
-C {lab_pin.sym} 1720 210 0 1 {name=l110 lab=qbar}
-C {lab_pin.sym} 1720 270 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1720 240 0 1 {name=l112 lab=vss}
-T {same as M16} 1760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 360 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 360 0 0 {name=l113 lab=q}
-C {lab_pin.sym} 1720 330 0 1 {name=l114 lab=qbar}
-C {lab_pin.sym} 1720 390 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1720 360 0 1 {name=l116 lab=vss}
-T {same as M17} 1760 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 0 0 0 {name=l117 lab=q}
-C {lab_pin.sym} 2020 -30 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 2020 30 0 1 {name=l119 lab=drive}
-C {lab_pin.sym} 2020 0 0 1 {name=l120 lab=vdd}
-T {light load on q} 2060 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 120 0 0 {name=l121 lab=q}
-C {lab_pin.sym} 2020 90 0 1 {name=l122 lab=drive}
-C {lab_pin.sym} 2020 150 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 2020 120 0 1 {name=l124 lab=vss}
-T {light load on q} 2060 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 0 0 0 {name=l125 lab=drive}
-C {lab_pin.sym} 2320 -30 0 1 {name=l126 lab=vdd}
-C {lab_pin.sym} 2320 30 0 1 {name=l127 lab=out}
-C {lab_pin.sym} 2320 0 0 1 {name=l128 lab=vdd}
-T {drives the logic input and wire} 2360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 120 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 120 0 0 {name=l129 lab=drive}
-C {lab_pin.sym} 2320 90 0 1 {name=l130 lab=out}
-C {lab_pin.sym} 2320 150 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2320 120 0 1 {name=l132 lab=vss}
-T {half of M24 width} 2360 110 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} 0 1100 0 0 0.2 0.2 {}
-T {0.1 fF/um of estimated route, equal on both sides of the latch. They go when the cell is drawn.} 0 1130 0 0 0.2 0.2 {}
-C {capa.sym} 0 1250 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1220 0 1 {name=l200 lab=tail}
-C {lab_pin.sym} 0 1280 0 1 {name=l201 lab=vss}
-T {20 um across the pair} 40 1240 0 0 0.2 0.2 {}
-C {capa.sym} 450 1250 0 0 {name=Cw2 m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 1220 0 1 {name=l202 lab=dinp}
-C {lab_pin.sym} 450 1280 0 1 {name=l203 lab=vss}
-T {15 um} 490 1240 0 0 0.2 0.2 {}
-C {capa.sym} 900 1250 0 0 {name=Cw3 m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1220 0 1 {name=l204 lab=dinn}
-C {lab_pin.sym} 900 1280 0 1 {name=l205 lab=vss}
-T {same as dinp} 940 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1250 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 1220 0 1 {name=l206 lab=outp}
-C {lab_pin.sym} 1350 1280 0 1 {name=l207 lab=vss}
-T {20 um, latch and buffer} 1390 1240 0 0 0.2 0.2 {}
-C {capa.sym} 0 1450 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1420 0 1 {name=l208 lab=outn}
-C {lab_pin.sym} 0 1480 0 1 {name=l209 lab=vss}
-T {same as outp} 40 1440 0 0 0.2 0.2 {}
-C {capa.sym} 450 1450 0 0 {name=Cw6 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 1420 0 1 {name=l210 lab=clkb}
-C {lab_pin.sym} 450 1480 0 1 {name=l211 lab=vss}
-T {40 um to tail and reset gates} 490 1440 0 0 0.2 0.2 {}
-C {capa.sym} 900 1450 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1420 0 1 {name=l212 lab=setb}
-C {lab_pin.sym} 900 1480 0 1 {name=l213 lab=vss}
-T {10 um} 940 1440 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1450 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 1420 0 1 {name=l214 lab=resetb}
-C {lab_pin.sym} 1350 1480 0 1 {name=l215 lab=vss}
-T {same as setb} 1390 1440 0 0 0.2 0.2 {}
-C {capa.sym} 0 1650 0 0 {name=Cw9 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1620 0 1 {name=l216 lab=set}
-C {lab_pin.sym} 0 1680 0 1 {name=l217 lab=vss}
-T {10 um to the NOR latch} 40 1640 0 0 0.2 0.2 {}
-C {capa.sym} 450 1650 0 0 {name=Cw10 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 450 1620 0 1 {name=l218 lab=reset}
-C {lab_pin.sym} 450 1680 0 1 {name=l219 lab=vss}
-T {same as set} 490 1640 0 0 0.2 0.2 {}
-C {capa.sym} 900 1650 0 0 {name=Cw11 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1620 0 1 {name=l220 lab=q}
-C {lab_pin.sym} 900 1680 0 1 {name=l221 lab=vss}
-T {10 um} 940 1640 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1650 0 0 {name=Cw12 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1350 1620 0 1 {name=l222 lab=qbar}
-C {lab_pin.sym} 1350 1680 0 1 {name=l223 lab=vss}
-T {same as q} 1390 1640 0 0 0.2 0.2 {}
-C {capa.sym} 0 1850 0 0 {name=Cw13 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1820 0 1 {name=l224 lab=drive}
-C {lab_pin.sym} 0 1880 0 1 {name=l225 lab=vss}
-T {5 um} 40 1840 0 0 0.2 0.2 {}
+N -300 -600 5620 -600 {lab=vdd}
+N -300 0 5620 0 {lab=vss}
+N -300 -300 -40 -300 {lab=clk}
+N -40 -500 -40 -100 {lab=clk}
+N 0 -600 0 -530 {lab=vdd}
+N 0 -500 20 -500 {lab=vdd}
+N 20 -500 20 -600 {lab=vdd}
+N 0 -470 0 -130 {lab=clkb}
+N 0 -70 0 0 {lab=vss}
+N 0 -100 20 -100 {lab=vss}
+N 20 -100 20 0 {lab=vss}
+N 1100 -600 1100 -530 {lab=vdd}
+N 1100 -500 1120 -500 {lab=vdd}
+N 1120 -500 1120 -600 {lab=vdd}
+N 1100 -470 1100 -430 {lab=tail}
+N 800 -430 1400 -430 {lab=tail}
+N 800 -430 800 -410 {lab=tail}
+N 1400 -430 1400 -410 {lab=tail}
+N 800 -380 820 -380 {lab=tail}
+N 820 -380 820 -430 {lab=tail}
+N 1400 -380 1380 -380 {lab=tail}
+N 1380 -380 1380 -430 {lab=tail}
+N 800 -350 800 -280 {lab=dinp}
+N 1400 -350 1400 -280 {lab=dinn}
+N 800 -220 800 -130 {lab=outn}
+N 1400 -220 1400 -130 {lab=outp}
+N 800 -250 760 -250 {lab=vdd}
+N 1400 -250 1440 -250 {lab=vdd}
+N 840 -250 1040 -250 {lab=outp}
+N 840 -100 1040 -100 {lab=outp}
+N 1040 -250 1040 -100 {lab=outp}
+N 1040 -185 1400 -185 {lab=outp}
+N 1360 -250 1160 -250 {lab=outn}
+N 1360 -100 1160 -100 {lab=outn}
+N 1160 -250 1160 -100 {lab=outn}
+N 1160 -160 800 -160 {lab=outn}
+N 800 -70 800 0 {lab=vss}
+N 800 -100 780 -100 {lab=vss}
+N 780 -100 780 0 {lab=vss}
+N 1400 -70 1400 0 {lab=vss}
+N 1400 -100 1420 -100 {lab=vss}
+N 1420 -100 1420 0 {lab=vss}
+N 200 -280 200 -315 {lab=dinp}
+N 200 -315 800 -315 {lab=dinp}
+N 200 -220 200 0 {lab=vss}
+N 200 -250 220 -250 {lab=vss}
+N 220 -250 220 0 {lab=vss}
+N 500 -130 500 -175 {lab=outn}
+N 500 -175 800 -175 {lab=outn}
+N 500 -70 500 0 {lab=vss}
+N 500 -100 520 -100 {lab=vss}
+N 520 -100 520 0 {lab=vss}
+N 2000 -280 2000 -315 {lab=dinn}
+N 2000 -315 1400 -315 {lab=dinn}
+N 2000 -220 2000 0 {lab=vss}
+N 2000 -250 1980 -250 {lab=vss}
+N 1980 -250 1980 0 {lab=vss}
+N 1700 -130 1700 -175 {lab=outp}
+N 1700 -175 1400 -175 {lab=outp}
+N 1700 -70 1700 0 {lab=vss}
+N 1700 -100 1680 -100 {lab=vss}
+N 1680 -100 1680 0 {lab=vss}
+N 2400 -600 2400 -530 {lab=vdd}
+N 2400 -500 2420 -500 {lab=vdd}
+N 2420 -500 2420 -600 {lab=vdd}
+N 2400 -70 2400 0 {lab=vss}
+N 2400 -100 2420 -100 {lab=vss}
+N 2420 -100 2420 0 {lab=vss}
+N 2360 -500 2360 -100 {lab=outp}
+N 2400 -470 2400 -130 {lab=setb}
+N 2400 -300 2710 -300 {lab=setb}
+N 2750 -600 2750 -530 {lab=vdd}
+N 2750 -500 2770 -500 {lab=vdd}
+N 2770 -500 2770 -600 {lab=vdd}
+N 2750 -70 2750 0 {lab=vss}
+N 2750 -100 2770 -100 {lab=vss}
+N 2770 -100 2770 0 {lab=vss}
+N 2710 -500 2710 -100 {lab=setb}
+N 2750 -470 2750 -130 {lab=set}
+N 3100 -600 3100 -530 {lab=vdd}
+N 3100 -500 3120 -500 {lab=vdd}
+N 3120 -500 3120 -600 {lab=vdd}
+N 3100 -70 3100 0 {lab=vss}
+N 3100 -100 3120 -100 {lab=vss}
+N 3120 -100 3120 0 {lab=vss}
+N 3060 -500 3060 -100 {lab=outn}
+N 3100 -470 3100 -130 {lab=resetb}
+N 3100 -300 3410 -300 {lab=resetb}
+N 3450 -600 3450 -530 {lab=vdd}
+N 3450 -500 3470 -500 {lab=vdd}
+N 3470 -500 3470 -600 {lab=vdd}
+N 3450 -70 3450 0 {lab=vss}
+N 3450 -100 3470 -100 {lab=vss}
+N 3470 -100 3470 0 {lab=vss}
+N 3410 -500 3410 -100 {lab=resetb}
+N 3450 -470 3450 -130 {lab=reset}
+N 3450 -300 3700 -300 {lab=reset}
+N 3700 -500 3700 -100 {lab=reset}
+N 3700 -500 3860 -500 {lab=reset}
+N 3700 -100 3760 -100 {lab=reset}
+N 3900 -600 3900 -530 {lab=vdd}
+N 3900 -500 3920 -500 {lab=vdd}
+N 3920 -500 3920 -600 {lab=vdd}
+N 3900 -470 3900 -410 {lab=qtop}
+N 3900 -380 3840 -380 {lab=vdd}
+N 3900 -350 3900 -160 {lab=q}
+N 3800 -160 4000 -160 {lab=q}
+N 3800 -130 3800 -160 {lab=q}
+N 4000 -130 4000 -160 {lab=q}
+N 3800 -70 3800 0 {lab=vss}
+N 3800 -100 3820 -100 {lab=vss}
+N 3820 -100 3820 0 {lab=vss}
+N 4000 -70 4000 0 {lab=vss}
+N 4000 -100 3980 -100 {lab=vss}
+N 3980 -100 3980 0 {lab=vss}
+N 3940 -380 4100 -380 {lab=qbar}
+N 4040 -100 4100 -100 {lab=qbar}
+N 4100 -380 4100 -100 {lab=qbar}
+N 3900 -250 4500 -250 {lab=q}
+N 4700 -600 4700 -530 {lab=vdd}
+N 4700 -500 4680 -500 {lab=vdd}
+N 4680 -500 4680 -600 {lab=vdd}
+N 4700 -470 4700 -410 {lab=qbartop}
+N 4700 -380 4760 -380 {lab=vdd}
+N 4700 -350 4700 -160 {lab=qbar}
+N 4600 -160 4800 -160 {lab=qbar}
+N 4600 -130 4600 -160 {lab=qbar}
+N 4800 -130 4800 -160 {lab=qbar}
+N 4600 -70 4600 0 {lab=vss}
+N 4600 -100 4620 -100 {lab=vss}
+N 4620 -100 4620 0 {lab=vss}
+N 4800 -70 4800 0 {lab=vss}
+N 4800 -100 4780 -100 {lab=vss}
+N 4780 -100 4780 0 {lab=vss}
+N 4660 -380 4500 -380 {lab=q}
+N 4560 -100 4500 -100 {lab=q}
+N 4500 -380 4500 -100 {lab=q}
+N 4700 -220 4100 -220 {lab=qbar}
+N 4740 -500 4900 -500 {lab=set}
+N 4840 -100 4900 -100 {lab=set}
+N 4900 -500 4900 -100 {lab=set}
+N 5250 -600 5250 -530 {lab=vdd}
+N 5250 -500 5270 -500 {lab=vdd}
+N 5270 -500 5270 -600 {lab=vdd}
+N 5250 -70 5250 0 {lab=vss}
+N 5250 -100 5270 -100 {lab=vss}
+N 5270 -100 5270 0 {lab=vss}
+N 5210 -500 5210 -100 {lab=q}
+N 5250 -470 5250 -130 {lab=drive}
+N 5250 -300 5560 -300 {lab=drive}
+N 5600 -600 5600 -530 {lab=vdd}
+N 5600 -500 5620 -500 {lab=vdd}
+N 5620 -500 5620 -600 {lab=vdd}
+N 5600 -70 5600 0 {lab=vss}
+N 5600 -100 5620 -100 {lab=vss}
+N 5620 -100 5620 0 {lab=vss}
+N 5560 -500 5560 -100 {lab=drive}
+N 5600 -470 5600 -130 {lab=out}
+N 5600 -300 5950 -300 {lab=out}
+N -200 0 -200 330 {lab=vss}
+N -200 330 3840 330 {lab=vss}
+N 0 190 0 220 {lab=tail}
+N 0 280 0 330 {lab=vss}
+N 320 190 320 220 {lab=dinp}
+N 320 280 320 330 {lab=vss}
+N 640 190 640 220 {lab=dinn}
+N 640 280 640 330 {lab=vss}
+N 960 190 960 220 {lab=outp}
+N 960 280 960 330 {lab=vss}
+N 1280 190 1280 220 {lab=outn}
+N 1280 280 1280 330 {lab=vss}
+N 1600 190 1600 220 {lab=clkb}
+N 1600 280 1600 330 {lab=vss}
+N 1920 190 1920 220 {lab=setb}
+N 1920 280 1920 330 {lab=vss}
+N 2240 190 2240 220 {lab=resetb}
+N 2240 280 2240 330 {lab=vss}
+N 2560 190 2560 220 {lab=set}
+N 2560 280 2560 330 {lab=vss}
+N 2880 190 2880 220 {lab=reset}
+N 2880 280 2880 330 {lab=vss}
+N 3200 190 3200 220 {lab=q}
+N 3200 280 3200 330 {lab=vss}
+N 3520 190 3520 220 {lab=qbar}
+N 3520 280 3520 330 {lab=vss}
+N 3840 190 3840 220 {lab=drive}
+N 3840 280 3840 330 {lab=vss}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -360 0 0 {name=p2 lab=inn}
+C {ipin.sym} -300 -300 0 0 {name=p3 lab=clk}
+C {opin.sym} 5950 -300 0 0 {name=p4 lab=out}
+C {iopin.sym} -300 -600 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -300 0 0 1 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -500 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 0 -300 0 1 {name=l3 lab=clkb}
+T {drives tail and 4 reset gates} 100 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M1 width} 100 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -500 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -500 0 0 {name=l9 lab=clkb}
+C {lab_pin.sym} 950 -430 0 1 {name=l11 lab=tail}
+T {weak tail holds the pair in moderate inversion, decision in 3 to 7 ns} 1200 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -380 0 0 {name=M4 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -380 0 0 {name=l13 lab=inp}
+C {lab_pin.sym} 500 -315 0 1 {name=l15 lab=dinp}
+T {WL 16 um2 for 0.8 mV pair sigma, W/L 64 for high gm/Id so the latch offset divides down} 720 -410 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -380 0 1 {name=M5 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1440 -380 0 1 {name=l17 lab=inn}
+C {lab_pin.sym} 1700 -315 0 0 {name=l19 lab=dinn}
+T {matched to M4} 1480 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -250 0 1 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 -250 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 700 -175 0 1 {name=l23 lab=outn}
+T {long L for latch matching} 720 -210 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -250 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1440 -250 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 1500 -175 0 1 {name=l27 lab=outp}
+T {matched to M6} 1480 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -100 0 1 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {WL 2 um2, offset divided by pair gain} 750 -40 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 -100 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to M8} 1450 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -250 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 -250 0 0 {name=l37 lab=clkb}
+T {minimum, reset time not critical} 300 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -250 0 1 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 -250 0 1 {name=l41 lab=clkb}
+T {same as M10 for balance} 1900 -265 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -100 0 0 {name=l45 lab=clkb}
+T {minimum, reset time not critical} 440 -75 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -100 0 1 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 -100 0 1 {name=l49 lab=clkb}
+T {same as M12 for balance} 1760 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -500 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 -300 0 0 {name=l53 lab=outp}
+C {lab_pin.sym} 2550 -300 0 1 {name=l55 lab=setb}
+T {small load, reset state on both sides} 2480 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -100 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small load, reset state on both sides} 2480 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2730 -500 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2750 -200 0 1 {name=l63 lab=set}
+T {minimum pair} 2830 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2730 -100 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum pair} 2830 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -500 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 -300 0 0 {name=l69 lab=outn}
+C {lab_pin.sym} 3250 -300 0 1 {name=l71 lab=resetb}
+T {same as M26} 3180 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 -100 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M27} 3180 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3430 -500 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3550 -300 0 1 {name=l79 lab=reset}
+T {same as M28} 3530 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3430 -100 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M29} 3530 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 -500 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3900 -440 0 1 {name=l87 lab=qtop}
+T {series pair, twice NMOS width} 3980 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 -380 0 1 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3840 -380 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 3900 -300 0 0 {name=l91 lab=q}
+T {series pair, twice NMOS width} 3960 -405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 -100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum drive} 3750 -80 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4020 -100 0 1 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum drive} 4110 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4720 -500 0 1 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 -440 0 0 {name=l103 lab=qbartop}
+T {same as M14} 4620 -515 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4680 -380 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4760 -380 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 4700 -300 0 1 {name=l107 lab=qbar}
+T {same as M15} 4640 -405 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4820 -100 0 1 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4900 -300 0 1 {name=l109 lab=set}
+T {same as M16} 4850 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4580 -100 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M17} 4490 -85 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5230 -500 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5210 -300 0 0 {name=l117 lab=q}
+C {lab_pin.sym} 5400 -300 0 1 {name=l119 lab=drive}
+T {light load on q} 5330 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5230 -100 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {light load on q} 5330 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5580 -500 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the logic input and wire} 5680 -515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5580 -100 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of M24 width} 5680 -115 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 100 0 0 0.2 0.2 {}
+T {0.1 fF/um of estimated route, equal on both sides of the latch. They go when the cell is drawn.} 0 130 0 0 0.2 0.2 {}
+C {capa.sym} 0 250 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 190 0 1 {name=l200 lab=tail}
+T {20 um across the pair} 60 235 0 0 0.2 0.2 {}
+C {capa.sym} 320 250 0 0 {name=Cw2 m=1 value=1.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 190 0 1 {name=l202 lab=dinp}
+T {15 um} 380 235 0 0 0.2 0.2 {}
+C {capa.sym} 640 250 0 0 {name=Cw3 m=1 value=1.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 640 190 0 1 {name=l204 lab=dinn}
+T {same as dinp} 700 235 0 0 0.2 0.2 {}
+C {capa.sym} 960 250 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 960 190 0 1 {name=l206 lab=outp}
+T {20 um, latch and buffer} 1020 235 0 0 0.2 0.2 {}
+C {capa.sym} 1280 250 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1280 190 0 1 {name=l208 lab=outn}
+T {same as outp} 1340 235 0 0 0.2 0.2 {}
+C {capa.sym} 1600 250 0 0 {name=Cw6 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 190 0 1 {name=l210 lab=clkb}
+T {40 um to tail and reset gates} 1660 235 0 0 0.2 0.2 {}
+C {capa.sym} 1920 250 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1920 190 0 1 {name=l212 lab=setb}
+T {10 um} 1980 235 0 0 0.2 0.2 {}
+C {capa.sym} 2240 250 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2240 190 0 1 {name=l214 lab=resetb}
+T {same as setb} 2300 235 0 0 0.2 0.2 {}
+C {capa.sym} 2560 250 0 0 {name=Cw9 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2560 190 0 1 {name=l216 lab=set}
+T {10 um to the NOR latch} 2620 235 0 0 0.2 0.2 {}
+C {capa.sym} 2880 250 0 0 {name=Cw10 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2880 190 0 1 {name=l218 lab=reset}
+T {same as set} 2940 235 0 0 0.2 0.2 {}
+C {capa.sym} 3200 250 0 0 {name=Cw11 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3200 190 0 1 {name=l220 lab=q}
+T {10 um} 3260 235 0 0 0.2 0.2 {}
+C {capa.sym} 3520 250 0 0 {name=Cw12 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3520 190 0 1 {name=l222 lab=qbar}
+T {same as q} 3580 235 0 0 0.2 0.2 {}
+C {capa.sym} 3840 250 0 0 {name=Cw13 m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3840 190 0 1 {name=l224 lab=drive}
+T {5 um} 3900 235 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl layout picture test signoff check tune clean
+.PHONY: all netlists rtl layout picture test signoff check tune clean records plots kick
 
 all: netlists rtl layout
 
@@ -69,6 +69,16 @@ check: test signoff
 tune: all
 	signoff sim signoff/filter.toml tune --corner typ
 
+# MODEL RECORDS AND DATASHEET CURVES
+# Outside CI: the model over temperature and supply and its Monte Carlo, written
+# to doc/model_records.rst, and the datasheet's plots from the last signoff run.
+RECORD_JOBS ?= 2
+records: all
+	python3 -m lpf.records -j $(RECORD_JOBS)
+
+plots:
+	python3 -m lpf.plots $(BUILD)/signoff/filter
+
 # CROSSINGS
 # Run once before the corners close, outside CI, with the tune bench's mismatch
 # samples where the code once landed 1 LSB high. Each log ends with its run's
@@ -89,3 +99,12 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# KICKBACK
+# The comparator's kickback at codes 0, 16 and 31. Its configuration sits outside
+# signoff/, so CI never runs it.
+KICK_JOBS ?= 2
+
+kick: netlists
+	signoff sim records/kick.toml kick --corner typ,slow,fast --at code=0,16,31 -j $(KICK_JOBS) \
+	  --out $(BUILD)/kick

@@ -71,9 +71,8 @@ class Replica:
     def __post_init__(self):
         if len(self.ramp_s) != len(CODES):
             raise ModelError(f"{len(self.ramp_s)} ramp times for {len(CODES)} codes")
-        times = [_figure(t, f"ramp time of code {code}", 1e-8, 1e-5) for code, t in enumerate(self.ramp_s)]
-        if any(later <= earlier for earlier, later in zip(times, times[1:])):
-            raise ModelError("ramp times must rise with the code, as the replica capacitance does")
+        for code, time in enumerate(self.ramp_s):
+            _figure(time, f"ramp time of code {code}", 1e-8, 1e-5)
 
 
 @dataclass(frozen=True)

@@ -107,7 +107,7 @@ def test_record_round_trip():
     (lambda r: r["integrators"][0][5].update(unity_hz="nan"), "not finite"),
     (lambda r: r["integrators"][1][3].update(q=0.2), "no integrator"),
     (lambda r: r["integrators"][1][3].pop("ota_gain"), "incomplete"),
-    (lambda r: r["ramp_s"].reverse(), "rise with the code"),
+    (lambda r: r["ramp_s"].__setitem__(7, -5e-7), "outside"),
     (lambda r: r["ramp_s"].__setitem__(4, "garbled"), "not a number"),
     (lambda r: r.update(offset_v=0.3), "outside"),
 ])

@@ -2,11 +2,11 @@ integrator loop gains in every ladder slot, codes 0 and 31
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
-vrefsrc vref_src 0 dc 0.35 ac {cmv}
+vrefsrc vref_src 0 dc 0.35
 rref vref_src vref 1k
 vfar far 0 dc 0.35
 vlow low 0 dc 0
-.param dmv=0 dmi=0 cmv=0
+.param dmv=0 dmi=0 cmv=0 cmi=0 kcv=0 kci=0
 
 * SLOT LOADS
 * Each slot carries its ladder resistors and wire loads as in the filter. The
@@ -84,83 +84,106 @@ vramp31 vdd ibr31 dc 0
 
 * OPENED INTEGRATORS
 * Every slot at code 0 and code 31, each opened by a Tian probe between its OTA
-* outputs (a) and its bank tops (k). The injections are set by the parameters
-* dmv, dmi and cmv, one analysis each.
+* outputs (a) and its bank tops (k), and by another between its common-mode
+* sense (s) and its CMFB gate (m). The injections are set by the parameters
+* dmv and dmi (differential, at the tops), cmv and cmi (at the CMFB gate) and
+* kcv and kci (common mode, at the tops), one analysis each.
 
-x1c0 g1c0p g1c0n a1c0p a1c0n k1c0p k1c0n vref ib1c0 low low low low low vdd 0 integrator
-vz1c0p k1c0p a1c0p dc 0 ac {dmv}
-vz1c0n k1c0n a1c0n dc 0 ac {dmv} 180
-ii1c0p 0 k1c0p dc 0 ac {dmi}
-ii1c0n 0 k1c0n dc 0 ac {dmi} 180
+x1c0 g1c0p g1c0n a1c0p a1c0n k1c0p k1c0n s1c0 m1c0 vref ib1c0 low low low low low vdd 0 integrator
+vz1c0p k1c0p a1c0p dc 0 ac {dmv+kcv}
+vz1c0n k1c0n a1c0n dc 0 ac {kcv-dmv}
+ii1c0p 0 k1c0p dc 0 ac {dmi+kci}
+ii1c0n 0 k1c0n dc 0 ac {kci-dmi}
+vc1c0 m1c0 s1c0 dc 0 ac {cmv}
+ic1c0 0 m1c0 dc 0 ac {cmi}
 xs1c0 g1c0p g1c0n k1c0p k1c0n far 0 slot1
 
-x1c31 g1c31p g1c31n a1c31p a1c31n k1c31p k1c31n vref ib1c31 vdd vdd vdd vdd vdd vdd 0 integrator
-vz1c31p k1c31p a1c31p dc 0 ac {dmv}
-vz1c31n k1c31n a1c31n dc 0 ac {dmv} 180
-ii1c31p 0 k1c31p dc 0 ac {dmi}
-ii1c31n 0 k1c31n dc 0 ac {dmi} 180
+x1c31 g1c31p g1c31n a1c31p a1c31n k1c31p k1c31n s1c31 m1c31 vref ib1c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz1c31p k1c31p a1c31p dc 0 ac {dmv+kcv}
+vz1c31n k1c31n a1c31n dc 0 ac {kcv-dmv}
+ii1c31p 0 k1c31p dc 0 ac {dmi+kci}
+ii1c31n 0 k1c31n dc 0 ac {kci-dmi}
+vc1c31 m1c31 s1c31 dc 0 ac {cmv}
+ic1c31 0 m1c31 dc 0 ac {cmi}
 xs1c31 g1c31p g1c31n k1c31p k1c31n far 0 slot1
 
-x2c0 g2c0p g2c0n a2c0p a2c0n k2c0p k2c0n vref ib2c0 low low low low low vdd 0 integrator
-vz2c0p k2c0p a2c0p dc 0 ac {dmv}
-vz2c0n k2c0n a2c0n dc 0 ac {dmv} 180
-ii2c0p 0 k2c0p dc 0 ac {dmi}
-ii2c0n 0 k2c0n dc 0 ac {dmi} 180
+x2c0 g2c0p g2c0n a2c0p a2c0n k2c0p k2c0n s2c0 m2c0 vref ib2c0 low low low low low vdd 0 integrator
+vz2c0p k2c0p a2c0p dc 0 ac {dmv+kcv}
+vz2c0n k2c0n a2c0n dc 0 ac {kcv-dmv}
+ii2c0p 0 k2c0p dc 0 ac {dmi+kci}
+ii2c0n 0 k2c0n dc 0 ac {kci-dmi}
+vc2c0 m2c0 s2c0 dc 0 ac {cmv}
+ic2c0 0 m2c0 dc 0 ac {cmi}
 xs2c0 g2c0p g2c0n k2c0p k2c0n far 0 slot2
 
-x2c31 g2c31p g2c31n a2c31p a2c31n k2c31p k2c31n vref ib2c31 vdd vdd vdd vdd vdd vdd 0 integrator
-vz2c31p k2c31p a2c31p dc 0 ac {dmv}
-vz2c31n k2c31n a2c31n dc 0 ac {dmv} 180
-ii2c31p 0 k2c31p dc 0 ac {dmi}
-ii2c31n 0 k2c31n dc 0 ac {dmi} 180
+x2c31 g2c31p g2c31n a2c31p a2c31n k2c31p k2c31n s2c31 m2c31 vref ib2c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz2c31p k2c31p a2c31p dc 0 ac {dmv+kcv}
+vz2c31n k2c31n a2c31n dc 0 ac {kcv-dmv}
+ii2c31p 0 k2c31p dc 0 ac {dmi+kci}
+ii2c31n 0 k2c31n dc 0 ac {kci-dmi}
+vc2c31 m2c31 s2c31 dc 0 ac {cmv}
+ic2c31 0 m2c31 dc 0 ac {cmi}
 xs2c31 g2c31p g2c31n k2c31p k2c31n far 0 slot2
 
-x3c0 g3c0p g3c0n a3c0p a3c0n k3c0p k3c0n vref ib3c0 low low low low low vdd 0 integrator
-vz3c0p k3c0p a3c0p dc 0 ac {dmv}
-vz3c0n k3c0n a3c0n dc 0 ac {dmv} 180
-ii3c0p 0 k3c0p dc 0 ac {dmi}
-ii3c0n 0 k3c0n dc 0 ac {dmi} 180
+x3c0 g3c0p g3c0n a3c0p a3c0n k3c0p k3c0n s3c0 m3c0 vref ib3c0 low low low low low vdd 0 integrator
+vz3c0p k3c0p a3c0p dc 0 ac {dmv+kcv}
+vz3c0n k3c0n a3c0n dc 0 ac {kcv-dmv}
+ii3c0p 0 k3c0p dc 0 ac {dmi+kci}
+ii3c0n 0 k3c0n dc 0 ac {kci-dmi}
+vc3c0 m3c0 s3c0 dc 0 ac {cmv}
+ic3c0 0 m3c0 dc 0 ac {cmi}
 xs3c0 g3c0p g3c0n k3c0p k3c0n far 0 slot3
 
-x3c31 g3c31p g3c31n a3c31p a3c31n k3c31p k3c31n vref ib3c31 vdd vdd vdd vdd vdd vdd 0 integrator
-vz3c31p k3c31p a3c31p dc 0 ac {dmv}
-vz3c31n k3c31n a3c31n dc 0 ac {dmv} 180
-ii3c31p 0 k3c31p dc 0 ac {dmi}
-ii3c31n 0 k3c31n dc 0 ac {dmi} 180
+x3c31 g3c31p g3c31n a3c31p a3c31n k3c31p k3c31n s3c31 m3c31 vref ib3c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz3c31p k3c31p a3c31p dc 0 ac {dmv+kcv}
+vz3c31n k3c31n a3c31n dc 0 ac {kcv-dmv}
+ii3c31p 0 k3c31p dc 0 ac {dmi+kci}
+ii3c31n 0 k3c31n dc 0 ac {kci-dmi}
+vc3c31 m3c31 s3c31 dc 0 ac {cmv}
+ic3c31 0 m3c31 dc 0 ac {cmi}
 xs3c31 g3c31p g3c31n k3c31p k3c31n far 0 slot3
 
-x4c0 g4c0p g4c0n a4c0p a4c0n k4c0p k4c0n vref ib4c0 low low low low low vdd 0 integrator
-vz4c0p k4c0p a4c0p dc 0 ac {dmv}
-vz4c0n k4c0n a4c0n dc 0 ac {dmv} 180
-ii4c0p 0 k4c0p dc 0 ac {dmi}
-ii4c0n 0 k4c0n dc 0 ac {dmi} 180
+x4c0 g4c0p g4c0n a4c0p a4c0n k4c0p k4c0n s4c0 m4c0 vref ib4c0 low low low low low vdd 0 integrator
+vz4c0p k4c0p a4c0p dc 0 ac {dmv+kcv}
+vz4c0n k4c0n a4c0n dc 0 ac {kcv-dmv}
+ii4c0p 0 k4c0p dc 0 ac {dmi+kci}
+ii4c0n 0 k4c0n dc 0 ac {kci-dmi}
+vc4c0 m4c0 s4c0 dc 0 ac {cmv}
+ic4c0 0 m4c0 dc 0 ac {cmi}
 xs4c0 g4c0p g4c0n k4c0p k4c0n far 0 slot4
 
-x4c31 g4c31p g4c31n a4c31p a4c31n k4c31p k4c31n vref ib4c31 vdd vdd vdd vdd vdd vdd 0 integrator
-vz4c31p k4c31p a4c31p dc 0 ac {dmv}
-vz4c31n k4c31n a4c31n dc 0 ac {dmv} 180
-ii4c31p 0 k4c31p dc 0 ac {dmi}
-ii4c31n 0 k4c31n dc 0 ac {dmi} 180
+x4c31 g4c31p g4c31n a4c31p a4c31n k4c31p k4c31n s4c31 m4c31 vref ib4c31 vdd vdd vdd vdd vdd vdd 0 integrator
+vz4c31p k4c31p a4c31p dc 0 ac {dmv+kcv}
+vz4c31n k4c31n a4c31n dc 0 ac {kcv-dmv}
+ii4c31p 0 k4c31p dc 0 ac {dmi+kci}
+ii4c31n 0 k4c31n dc 0 ac {kci-dmi}
+vc4c31 m4c31 s4c31 dc 0 ac {cmv}
+ic4c31 0 m4c31 dc 0 ac {cmi}
 xs4c31 g4c31p g4c31n k4c31p k4c31n far 0 slot4
 
 * STARTING POINT
 * Newton from zero needs gmin stepping, about a minute on the extracted cells
-* for each operating point. The bias nodes are started on the side of the
-* running state and the ladder nodes at the common mode.
-.nodeset v(xbias0.nbias)=0.5 v(xbias0.pbias)=0.6 v(xbias31.nbias)=0.5 v(xbias31.pbias)=0.6
-.nodeset v(g1c0p)=0.35 v(g1c0n)=0.35 v(a1c0p)=0.35 v(a1c0n)=0.35 v(k1c0p)=0.35 v(k1c0n)=0.35
-.nodeset v(g1c31p)=0.35 v(g1c31n)=0.35 v(a1c31p)=0.35 v(a1c31n)=0.35 v(k1c31p)=0.35 v(k1c31n)=0.35
-.nodeset v(g2c0p)=0.35 v(g2c0n)=0.35 v(a2c0p)=0.35 v(a2c0n)=0.35 v(k2c0p)=0.35 v(k2c0n)=0.35
-.nodeset v(g2c31p)=0.35 v(g2c31n)=0.35 v(a2c31p)=0.35 v(a2c31n)=0.35 v(k2c31p)=0.35 v(k2c31n)=0.35
-.nodeset v(g3c0p)=0.35 v(g3c0n)=0.35 v(a3c0p)=0.35 v(a3c0n)=0.35 v(k3c0p)=0.35 v(k3c0n)=0.35
-.nodeset v(g3c31p)=0.35 v(g3c31n)=0.35 v(a3c31p)=0.35 v(a3c31n)=0.35 v(k3c31p)=0.35 v(k3c31n)=0.35
-.nodeset v(g4c0p)=0.35 v(g4c0n)=0.35 v(a4c0p)=0.35 v(a4c0n)=0.35 v(k4c0p)=0.35 v(k4c0n)=0.35
-.nodeset v(g4c31p)=0.35 v(g4c31n)=0.35 v(a4c31p)=0.35 v(a4c31n)=0.35 v(k4c31p)=0.35 v(k4c31n)=0.35
+* for each of the seven operating points. The bias and OTA nodes are started
+* near their running state and the ladder nodes at the common mode.
+.nodeset v(xbias0.nbias)=0.33 v(xbias0.pbias)=0.6 v(xbias31.nbias)=0.33 v(xbias31.pbias)=0.6
+.nodeset v(x1c0.xota.tail)=0.88 v(x1c0.xota.cmtail)=0.88 v(x1c0.xota.reftail)=0.88 v(x1c0.xota.firstp)=0.44 v(x1c0.xota.firstn)=0.44 v(x1c0.xota.loadp)=0.15 v(x1c0.xota.loadn)=0.15 v(x1c0.xota.vcas)=0.59
+.nodeset v(x1c31.xota.tail)=0.88 v(x1c31.xota.cmtail)=0.88 v(x1c31.xota.reftail)=0.88 v(x1c31.xota.firstp)=0.44 v(x1c31.xota.firstn)=0.44 v(x1c31.xota.loadp)=0.15 v(x1c31.xota.loadn)=0.15 v(x1c31.xota.vcas)=0.59
+.nodeset v(x2c0.xota.tail)=0.88 v(x2c0.xota.cmtail)=0.88 v(x2c0.xota.reftail)=0.88 v(x2c0.xota.firstp)=0.44 v(x2c0.xota.firstn)=0.44 v(x2c0.xota.loadp)=0.15 v(x2c0.xota.loadn)=0.15 v(x2c0.xota.vcas)=0.59
+.nodeset v(x2c31.xota.tail)=0.88 v(x2c31.xota.cmtail)=0.88 v(x2c31.xota.reftail)=0.88 v(x2c31.xota.firstp)=0.44 v(x2c31.xota.firstn)=0.44 v(x2c31.xota.loadp)=0.15 v(x2c31.xota.loadn)=0.15 v(x2c31.xota.vcas)=0.59
+.nodeset v(x3c0.xota.tail)=0.88 v(x3c0.xota.cmtail)=0.88 v(x3c0.xota.reftail)=0.88 v(x3c0.xota.firstp)=0.44 v(x3c0.xota.firstn)=0.44 v(x3c0.xota.loadp)=0.15 v(x3c0.xota.loadn)=0.15 v(x3c0.xota.vcas)=0.59
+.nodeset v(x3c31.xota.tail)=0.88 v(x3c31.xota.cmtail)=0.88 v(x3c31.xota.reftail)=0.88 v(x3c31.xota.firstp)=0.44 v(x3c31.xota.firstn)=0.44 v(x3c31.xota.loadp)=0.15 v(x3c31.xota.loadn)=0.15 v(x3c31.xota.vcas)=0.59
+.nodeset v(x4c0.xota.tail)=0.88 v(x4c0.xota.cmtail)=0.88 v(x4c0.xota.reftail)=0.88 v(x4c0.xota.firstp)=0.44 v(x4c0.xota.firstn)=0.44 v(x4c0.xota.loadp)=0.15 v(x4c0.xota.loadn)=0.15 v(x4c0.xota.vcas)=0.59
+.nodeset v(x4c31.xota.tail)=0.88 v(x4c31.xota.cmtail)=0.88 v(x4c31.xota.reftail)=0.88 v(x4c31.xota.firstp)=0.44 v(x4c31.xota.firstn)=0.44 v(x4c31.xota.loadp)=0.15 v(x4c31.xota.loadn)=0.15 v(x4c31.xota.vcas)=0.59
+.nodeset v(g1c0p)=0.35 v(g1c0n)=0.35 v(a1c0p)=0.35 v(a1c0n)=0.35 v(k1c0p)=0.35 v(k1c0n)=0.35 v(s1c0)=0.35 v(m1c0)=0.35
+.nodeset v(g1c31p)=0.35 v(g1c31n)=0.35 v(a1c31p)=0.35 v(a1c31n)=0.35 v(k1c31p)=0.35 v(k1c31n)=0.35 v(s1c31)=0.35 v(m1c31)=0.35
+.nodeset v(g2c0p)=0.35 v(g2c0n)=0.35 v(a2c0p)=0.35 v(a2c0n)=0.35 v(k2c0p)=0.35 v(k2c0n)=0.35 v(s2c0)=0.35 v(m2c0)=0.35
+.nodeset v(g2c31p)=0.35 v(g2c31n)=0.35 v(a2c31p)=0.35 v(a2c31n)=0.35 v(k2c31p)=0.35 v(k2c31n)=0.35 v(s2c31)=0.35 v(m2c31)=0.35
+.nodeset v(g3c0p)=0.35 v(g3c0n)=0.35 v(a3c0p)=0.35 v(a3c0n)=0.35 v(k3c0p)=0.35 v(k3c0n)=0.35 v(s3c0)=0.35 v(m3c0)=0.35
+.nodeset v(g3c31p)=0.35 v(g3c31n)=0.35 v(a3c31p)=0.35 v(a3c31n)=0.35 v(k3c31p)=0.35 v(k3c31n)=0.35 v(s3c31)=0.35 v(m3c31)=0.35
+.nodeset v(g4c0p)=0.35 v(g4c0n)=0.35 v(a4c0p)=0.35 v(a4c0n)=0.35 v(k4c0p)=0.35 v(k4c0n)=0.35 v(s4c0)=0.35 v(m4c0)=0.35
+.nodeset v(g4c31p)=0.35 v(g4c31n)=0.35 v(a4c31p)=0.35 v(a4c31n)=0.35 v(k4c31p)=0.35 v(k4c31n)=0.35 v(s4c31)=0.35 v(m4c31)=0.35
 
-* TIAN'S DOUBLE INJECTION, THEN THE REFERENCE
-* The common-mode loop is taken by voltage injection at the CMFB reference
-* gate, which equals an injection at the sense gate while the CMFB pair rejects
-* its own common mode, so it reads low where the CMFB tail is soft.
+* TIAN'S DOUBLE INJECTION, DIFFERENTIAL THEN COMMON MODE
 .control
 set num_threads=1
 op
@@ -230,66 +253,148 @@ alterparam dmi=0
 alterparam cmv=1
 reset
 ac dec 40 1k 10g
+alterparam cmv=0
+alterparam cmi=1
+reset
+ac dec 40 1k 10g
+alterparam cmi=0
+alterparam kcv=1
+reset
+ac dec 40 1k 10g
+alterparam kcv=0
+alterparam kci=0.5
+reset
+ac dec 40 1k 10g
 
 * LOOP GAINS
-* T from the two injections; the OTA gain as loaded is T over the bank's
-* feedback factor.
+* T from the two injections at each break; the OTA gain as loaded is the
+* differential T over the bank's feedback factor.
+* The common mode has a second loop, from the tops through the ladder and the
+* input pair, which is positive and with the CMFB open exceeds unity in INT1
+* and INT4, so the return ratio at the sense break alone has a right-half-plane
+* pole. The whole loop is taken from the return ratios at the sense break (ts)
+* and at the tops (tk), each with the other closed:
+* 1 + T = (1 + ts) (1 + tk) / (1 - ts tk).
 let tv = -(ac1.v(a1c0p) - ac1.v(a1c0n)) / (ac1.v(k1c0p) - ac1.v(k1c0n))
 let id = ac2.i(vz1c0n) - ac2.i(vz1c0p)
 let ti = -id / (id + 1)
 let t1c0 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g1c0p) - ac1.v(g1c0n)) / (ac1.v(k1c0p) - ac1.v(k1c0n))
 let a1c0 = t1c0 / beta
-let c1c0 = ac3.v(x1c0.xota.sense) / (ac3.v(vref) - ac3.v(x1c0.xota.sense))
+let tv = -ac3.v(s1c0) / ac3.v(m1c0)
+let ic = ac4.i(vc1c0)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a1c0p) + ac5.v(a1c0n)) / (ac5.v(k1c0p) + ac5.v(k1c0n))
+let ic = ac6.i(vz1c0p) + ac6.i(vz1c0n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c1c0 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 let tv = -(ac1.v(a1c31p) - ac1.v(a1c31n)) / (ac1.v(k1c31p) - ac1.v(k1c31n))
 let id = ac2.i(vz1c31n) - ac2.i(vz1c31p)
 let ti = -id / (id + 1)
 let t1c31 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g1c31p) - ac1.v(g1c31n)) / (ac1.v(k1c31p) - ac1.v(k1c31n))
 let a1c31 = t1c31 / beta
-let c1c31 = ac3.v(x1c31.xota.sense) / (ac3.v(vref) - ac3.v(x1c31.xota.sense))
+let tv = -ac3.v(s1c31) / ac3.v(m1c31)
+let ic = ac4.i(vc1c31)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a1c31p) + ac5.v(a1c31n)) / (ac5.v(k1c31p) + ac5.v(k1c31n))
+let ic = ac6.i(vz1c31p) + ac6.i(vz1c31n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c1c31 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 let tv = -(ac1.v(a2c0p) - ac1.v(a2c0n)) / (ac1.v(k2c0p) - ac1.v(k2c0n))
 let id = ac2.i(vz2c0n) - ac2.i(vz2c0p)
 let ti = -id / (id + 1)
 let t2c0 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g2c0p) - ac1.v(g2c0n)) / (ac1.v(k2c0p) - ac1.v(k2c0n))
 let a2c0 = t2c0 / beta
-let c2c0 = ac3.v(x2c0.xota.sense) / (ac3.v(vref) - ac3.v(x2c0.xota.sense))
+let tv = -ac3.v(s2c0) / ac3.v(m2c0)
+let ic = ac4.i(vc2c0)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a2c0p) + ac5.v(a2c0n)) / (ac5.v(k2c0p) + ac5.v(k2c0n))
+let ic = ac6.i(vz2c0p) + ac6.i(vz2c0n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c2c0 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 let tv = -(ac1.v(a2c31p) - ac1.v(a2c31n)) / (ac1.v(k2c31p) - ac1.v(k2c31n))
 let id = ac2.i(vz2c31n) - ac2.i(vz2c31p)
 let ti = -id / (id + 1)
 let t2c31 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g2c31p) - ac1.v(g2c31n)) / (ac1.v(k2c31p) - ac1.v(k2c31n))
 let a2c31 = t2c31 / beta
-let c2c31 = ac3.v(x2c31.xota.sense) / (ac3.v(vref) - ac3.v(x2c31.xota.sense))
+let tv = -ac3.v(s2c31) / ac3.v(m2c31)
+let ic = ac4.i(vc2c31)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a2c31p) + ac5.v(a2c31n)) / (ac5.v(k2c31p) + ac5.v(k2c31n))
+let ic = ac6.i(vz2c31p) + ac6.i(vz2c31n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c2c31 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 let tv = -(ac1.v(a3c0p) - ac1.v(a3c0n)) / (ac1.v(k3c0p) - ac1.v(k3c0n))
 let id = ac2.i(vz3c0n) - ac2.i(vz3c0p)
 let ti = -id / (id + 1)
 let t3c0 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g3c0p) - ac1.v(g3c0n)) / (ac1.v(k3c0p) - ac1.v(k3c0n))
 let a3c0 = t3c0 / beta
-let c3c0 = ac3.v(x3c0.xota.sense) / (ac3.v(vref) - ac3.v(x3c0.xota.sense))
+let tv = -ac3.v(s3c0) / ac3.v(m3c0)
+let ic = ac4.i(vc3c0)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a3c0p) + ac5.v(a3c0n)) / (ac5.v(k3c0p) + ac5.v(k3c0n))
+let ic = ac6.i(vz3c0p) + ac6.i(vz3c0n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c3c0 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 let tv = -(ac1.v(a3c31p) - ac1.v(a3c31n)) / (ac1.v(k3c31p) - ac1.v(k3c31n))
 let id = ac2.i(vz3c31n) - ac2.i(vz3c31p)
 let ti = -id / (id + 1)
 let t3c31 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g3c31p) - ac1.v(g3c31n)) / (ac1.v(k3c31p) - ac1.v(k3c31n))
 let a3c31 = t3c31 / beta
-let c3c31 = ac3.v(x3c31.xota.sense) / (ac3.v(vref) - ac3.v(x3c31.xota.sense))
+let tv = -ac3.v(s3c31) / ac3.v(m3c31)
+let ic = ac4.i(vc3c31)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a3c31p) + ac5.v(a3c31n)) / (ac5.v(k3c31p) + ac5.v(k3c31n))
+let ic = ac6.i(vz3c31p) + ac6.i(vz3c31n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c3c31 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 let tv = -(ac1.v(a4c0p) - ac1.v(a4c0n)) / (ac1.v(k4c0p) - ac1.v(k4c0n))
 let id = ac2.i(vz4c0n) - ac2.i(vz4c0p)
 let ti = -id / (id + 1)
 let t4c0 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g4c0p) - ac1.v(g4c0n)) / (ac1.v(k4c0p) - ac1.v(k4c0n))
 let a4c0 = t4c0 / beta
-let c4c0 = ac3.v(x4c0.xota.sense) / (ac3.v(vref) - ac3.v(x4c0.xota.sense))
+let tv = -ac3.v(s4c0) / ac3.v(m4c0)
+let ic = ac4.i(vc4c0)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a4c0p) + ac5.v(a4c0n)) / (ac5.v(k4c0p) + ac5.v(k4c0n))
+let ic = ac6.i(vz4c0p) + ac6.i(vz4c0n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c4c0 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 let tv = -(ac1.v(a4c31p) - ac1.v(a4c31n)) / (ac1.v(k4c31p) - ac1.v(k4c31n))
 let id = ac2.i(vz4c31n) - ac2.i(vz4c31p)
 let ti = -id / (id + 1)
 let t4c31 = (tv * ti - 1) / (tv + ti + 2)
 let beta = (ac1.v(g4c31p) - ac1.v(g4c31n)) / (ac1.v(k4c31p) - ac1.v(k4c31n))
 let a4c31 = t4c31 / beta
-let c4c31 = ac3.v(x4c31.xota.sense) / (ac3.v(vref) - ac3.v(x4c31.xota.sense))
+let tv = -ac3.v(s4c31) / ac3.v(m4c31)
+let ic = ac4.i(vc4c31)
+let ti = ic / (1 - ic)
+let ts = (tv * ti - 1) / (tv + ti + 2)
+let tv = -(ac5.v(a4c31p) + ac5.v(a4c31n)) / (ac5.v(k4c31p) + ac5.v(k4c31n))
+let ic = ac6.i(vz4c31p) + ac6.i(vz4c31n)
+let ti = ic / (1 - ic)
+let tk = (tv * ti - 1) / (tv + ti + 2)
+let c4c31 = (1 + ts) * (1 + tk) / (1 - ts * tk) - 1
 wrdata loops.txt real(t1c0) imag(t1c0) real(a1c0) imag(a1c0) real(c1c0) imag(c1c0) real(t1c31) imag(t1c31) real(a1c31) imag(a1c31) real(c1c31) imag(c1c31) real(t2c0) imag(t2c0) real(a2c0) imag(a2c0) real(c2c0) imag(c2c0) real(t2c31) imag(t2c31) real(a2c31) imag(a2c31) real(c2c31) imag(c2c31) real(t3c0) imag(t3c0) real(a3c0) imag(a3c0) real(c3c0) imag(c3c0) real(t3c31) imag(t3c31) real(a3c31) imag(a3c31) real(c3c31) imag(c3c31) real(t4c0) imag(t4c0) real(a4c0) imag(a4c0) real(c4c0) imag(c4c0) real(t4c31) imag(t4c31) real(a4c31) imag(a4c31) real(c4c31) imag(c4c31)
 .endc
 .end

@@ -197,5 +197,9 @@ circuits held at the four corners; most faults lay in benches that could not fai
 
 Also seen: the sar_loop bench loaded each code line with 1 pF where code4 drives about 7 pF of switch gates. It
 now loads each line with its banks' gate capacitance. The comparator's kick moves vref by a few millivolts at the
-strobe edge, and its balance against the ramp node holds at one code only. The comparator bench prints the kick
-(kick_mv), but its effect on the decision at the extreme codes is not measured yet.
+strobe edge, and its balance against the ramp node holds at one code only. Its effect on the decision was measured
+at codes 0, 16 and 31 at typ, slow and fast (doc/kick.rst, `make kick`, schematic). The comparator reads the ramp
+high by 0.18 to 0.20 LSB at codes 0 and 16 and by 0.10 to 0.12 LSB at code 31, so the kick balances at none of
+them, because the switched units reach the ramp node through their switches more slowly than the latch decides.
+Its code-dependent part, about 0.08 LSB across the range, is left as it is and is stated in the datasheet. The
+constant part is absorbed by the Rref trim.

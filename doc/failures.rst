@@ -75,6 +75,35 @@ Cutoff lowered by the extracted cell
    With the extracted integrator the cutoff at code 16 fell 1.2 % at typical (0.977 MHz), so the loop's code
    stood 1 LSB above the nearest at typical and at slow. Every ladder resistor is now 1.23 % shorter.
 
+Common-mode loop read at the reference gate
+   The ota bench took the common-mode loop gain from an injection at vref, the gate of the CMFB's reference
+   half, which equals the loop only while the two degenerated halves reject their own common mode. At ss,
+   85 C, 1.08 V with low R and C their tails sit at 0.17 V and the reading fell to a DC gain of about one, so
+   the bench rejected the run, while the common-mode offset (12 mV) showed a strong loop. The cell now brings
+   the sense midpoint and the CMFB gate out as a port pair (sense, cmgate) that the filter joins, and the bench
+   opens the loop there with Tian's probe. A second common-mode loop runs from the outputs through the bank
+   tops and the ladder back into the input pair, with a gain above one, so the bench also probes the tops in
+   common mode and combines the two into the whole loop as the outputs see it.
+
+Common-mode margin at low R and C
+   Measured at the port pair, the common-mode loop had 26 degrees at ss, 85 C, 1.08 V with low R and C and
+   43 degrees at the same corner cold, against 45. The CMFB was scaled by 1.5 at the same current density
+   (tails 24 um, diodes and their cascodes 12 um, pair 45 um), which stiffens the diode and moves the pole at
+   its gate up, and the sense bypass capacitors grew from 0.2 to 0.6 pF. The worst margin is now 49.5 degrees
+   at that corner (extracted cell). A larger bypass alone gave 42 degrees, and a different degeneration
+   resistor made it worse.
+
+Differential margin at ff, 85 C, 1.08 V
+   INT4 at code 31 had 59.98 degrees at that crossing. The Miller capacitors grew from 23 um to 24 um
+   (0.87 pF), which gives 62.1 degrees there with the CMFB change, at the cost of the unity-gain frequency at
+   slow (146 to 134 MHz, against 120). A longer nulling resistor was tried first and is not robust: 4.4 um
+   gave 0.6 degrees more, 5.2 um dropped the margin to 35 degrees.
+
+Operating points of the ota bench at slow_cold
+   With the larger CMFB the seven operating points of the ota bench each needed gmin stepping at slow_cold,
+   nine minutes a run. The OTA's inner nodes are now started near their running state with the bias nodes,
+   and the run takes 2.5 minutes again.
+
 Layout
 ------
 
@@ -212,3 +241,23 @@ Time reversal in the logic co-simulation
    advanced (67 ps at the first clock edge after reset). The logic sequence of that run was checked and
    intact, so reversals up to the calibration's largest step (0.5 ns) are tolerated and longer ones fail.
 
+
+Model and tuning logic
+----------------------
+
+Replica figures refused on a faulty circuit
+   The model first required the replica's ramp times to rise with the code. With the replica's MSB group
+   drawn at 8 units (the planted fault), code 16 charges faster than code 15, and the model bench stopped
+   instead of predicting the wrong code. The model now rejects only a figure that is not a number or lies
+   outside 10 ns to 10 us, and predicts code 24 at typ for that circuit, as the transistor loop returns.
+
+Model code one below the loop at fast
+   At fast the replica at code 24 reaches vref 0.54 ns after the 500 ns window, so the model's search clears
+   bit 3 where the transistor loop keeps it (code 23 against 24). The model takes the window as exactly eight
+   clocks, while the comparator samples a little after the strobe's buffered edge. The model's magnitude is
+   compared at its own code, so the agreement row is unaffected, and the difference is stated in the datasheet.
+
+Hold margin of the routed logic
+   With the flow's hold margin at 0.1 ns, the fast corner timed alone came out 1.2 ps short of it, because
+   the flow repairs hold with both corners in one session. The margin is now 0.2 ns, which leaves 0.20 ns of
+   hold slack at fast.

@@ -13,23 +13,23 @@ set devices {
   M2  pmos  80   1   20  tail    ibias  vdd      vdd
   M3  pmos 228   1   57  outp    ibias  vdd      vdd
   M4  pmos 228   1   57  outn    ibias  vdd      vdd
-  M5  pmos  16   1    4  cmtail  ibias  vdd      vdd
-  M24 pmos  16   1    4  reftail ibias  vdd      vdd
+  M5  pmos  24   1    6  cmtail  ibias  vdd      vdd
+  M24 pmos  24   1    6  reftail ibias  vdd      vdd
   M20 pmos   4   1    1  vcas    ibias  vdd      vdd
   M22 pmos   4   1    1  firstp  ibias  vdd      vdd
   M23 pmos   4   1    1  firstn  ibias  vdd      vdd
   M6  pmos  80   1    8  firstp  inp    tail     tail
   M7  pmos  80   1    8  firstn  inn    tail     tail
-  M8  pmos  30   1    3  cmfb    sense  cmtail   cmtail
-  M9  pmos  30   1    3  cmref   vref   reftail  reftail
+  M8  pmos  45   1    3  cmfb    cmgate cmtail   cmtail
+  M9  pmos  45   1    3  cmref   vref   reftail  reftail
   M10 nmos  22   1   11  loadp   cmfb   vss      vss
   M11 nmos  22   1   11  loadn   cmfb   vss      vss
-  M12 nmos   8   1    4  diodep  cmfb   vss      vss
-  M13 nmos   8   1    4  dioden  cmref  vss      vss
+  M12 nmos  12   1    6  diodep  cmfb   vss      vss
+  M13 nmos  12   1    6  dioden  cmref  vss      vss
   M16 nmos  22   0.5 11  firstp  vcas   loadp    vss
   M17 nmos  22   0.5 11  firstn  vcas   loadn    vss
-  M18 nmos   8   0.5  4  cmfb    vcas   diodep   vss
-  M19 nmos   8   0.5  4  cmref   vcas   dioden   vss
+  M18 nmos  12   0.5  6  cmfb    vcas   diodep   vss
+  M19 nmos  12   0.5  6  cmref   vcas   dioden   vss
   M21 nmos   1.5 4    1  vcas    vcas   vss      vss
   M14 nmos  84   0.4 21  outp    firstp vss      vss
   M15 nmos  84   0.4 21  outn    firstn vss      vss
@@ -37,10 +37,10 @@ set devices {
 
 # Cap_cmim sides in um, top plate first.
 set capacitors {
-  C1 23   zerop outp
-  C2 23   zeron outn
-  C3 11.5 outp  sense
-  C4 11.5 outn  sense
+  C1 24   zerop outp
+  C2 24   zeron outn
+  C3 20   outp  sense
+  C4 20   outn  sense
 }
 
 # Rppd, w and l in um. Long ones are cut into equal series segments.
@@ -120,8 +120,8 @@ proc share {fingers parts index} {
 # outputs sit nearest the OTA, and each virtual ground, output and first-stage
 # output has a quiet spine on either side (a supply, the bias, the common-mode
 # sense or the tail) and extra space, so no two of them run side by side.
-set spine_nets {dioden diodep loadn loadp cmref cmfb reftail cmtail vref vss inn ibias
-  inp vdd outn sense outp vcas firstn tail firstp}
+set spine_nets {dioden diodep loadn loadp cmref cmfb reftail cmtail cmgate vref vss inn
+  ibias inp vdd outn sense outp vcas firstn tail firstp}
 set wide_nets {inn inp outp outn firstp firstn}
 set spine_x0 241.0
 set x $spine_x0
@@ -632,10 +632,11 @@ foreach name [array names device] {
 if {$y < 0} { error "OTA column runs below the cell by [expr {-$y}] um" }
 
 # SPINES AND PORTS
-# Ports of the virtual grounds and outputs leave at the bottom edge, the
-# nearest to their rows, and the supplies and references at the top.
-set ports_top {vref ibias vdd vss}
-set ports_bottom {inp inn outp outn}
+# Ports of the virtual grounds, outputs and common-mode sense leave at the
+# bottom edge, the nearest to their rows, and the supplies, references and
+# CMFB gate at the top.
+set ports_top {cmgate vref ibias vdd vss}
+set ports_bottom {inp inn outp outn sense}
 foreach net $spine_nets {
   if {[llength $reach($net)] == 0} { error "net $net reaches no spine" }
   set sx $spine($net)
@@ -655,7 +656,7 @@ foreach net $ports_bottom {
 }
 
 # Inner nets that the ota bench probes, named as in the extracted netlist.
-foreach net {tail cmtail reftail firstp firstn loadp loadn sense vcas} {
+foreach net {tail cmtail reftail firstp firstn loadp loadn vcas} {
   set sx $spine($net)
   set y1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
   tag xota_$net metal5 [expr {$sx - 0.2}] [expr {$y1 - 0.6}] [expr {$sx + 0.2}] $y1

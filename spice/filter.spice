@@ -2,10 +2,10 @@
 .subckt filter inp inn outp outn vref ib1 ib2 ib3 ib4 b0 b1 b2 b3 b4 vdd vss
 
 * INTEGRATORS
-xint1 g1p g1n v1p v1n v1p v1n vref ib1 b0 b1 b2 b3 b4 vdd vss integrator
-xint2 g2p g2n i2p i2n i2p i2n vref ib2 b0 b1 b2 b3 b4 vdd vss integrator
-xint3 g3p g3n v3p v3n v3p v3n vref ib3 b0 b1 b2 b3 b4 vdd vss integrator
-xint4 g4p g4n outp outn outp outn vref ib4 b0 b1 b2 b3 b4 vdd vss integrator
+xint1 g1p g1n v1p v1n v1p v1n sense1 sense1 vref ib1 b0 b1 b2 b3 b4 vdd vss integrator
+xint2 g2p g2n i2p i2n i2p i2n sense2 sense2 vref ib2 b0 b1 b2 b3 b4 vdd vss integrator
+xint3 g3p g3n v3p v3n v3p v3n sense3 sense3 vref ib3 b0 b1 b2 b3 b4 vdd vss integrator
+xint4 g4p g4n outp outn outp outn sense4 sense4 vref ib4 b0 b1 b2 b3 b4 vdd vss integrator
 
 * LADDER RESISTORS
 * Values are scaled for equal peak swing at every integrator output. A

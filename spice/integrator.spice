@@ -1,7 +1,9 @@
-.subckt integrator inp inn outp outn topp topn vref ibias b0 b1 b2 b3 b4 vdd vss
+.subckt integrator inp inn outp outn topp topn sense cmgate vref ibias b0 b1 b2 b3 b4 vdd vss
 
 * AMPLIFIER
-xota inp inn outp outn vref ibias vdd vss ota
+* The common-mode sense and the CMFB gate leave the cell apart, so that a bench
+* can open the common-mode loop there. The filter joins them.
+xota inp inn outp outn sense cmgate vref ibias vdd vss ota
 
 * INTEGRATING BANKS
 * The bank tops leave the cell apart from the OTA outputs, so that a bench can

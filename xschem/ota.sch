@@ -80,7 +80,8 @@ N 1650 -530 1650 -500 {lab=sense}
 N 1970 -530 1970 -500 {lab=sense}
 N 2290 -530 2290 -500 {lab=sense}
 N 2610 -530 2610 -500 {lab=sense}
-N 1650 -500 2960 -500 {lab=sense}
+N 1650 -500 2700 -500 {lab=sense}
+N 2800 -500 2960 -500 {lab=cmgate}
 N 3000 -800 3000 -730 {lab=vdd}
 N 3000 -700 3020 -700 {lab=vdd}
 N 3020 -700 3020 -800 {lab=vdd}
@@ -127,6 +128,8 @@ C {ipin.sym} -2000 -520 0 0 {name=p1 lab=inp}
 C {ipin.sym} -2000 -480 0 0 {name=p2 lab=inn}
 C {opin.sym} 4500 -450 0 0 {name=p3 lab=outp}
 C {opin.sym} 4500 -400 0 0 {name=p4 lab=outn}
+C {opin.sym} 4500 -350 0 0 {name=p9 lab=sense}
+C {ipin.sym} -2000 -400 0 0 {name=p10 lab=cmgate}
 C {ipin.sym} -2000 -440 0 0 {name=p5 lab=vref}
 C {ipin.sym} -2000 -600 0 0 {name=p6 lab=ibias}
 C {iopin.sym} -2000 -800 0 1 {name=p7 lab=vdd}
@@ -145,10 +148,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -700 0 0 {name=M4 l=1u w=228u ng=57 m=1 mode
 C {lab_pin.sym} 1060 -700 0 0 {name=l13 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1100 -500 0 1 {name=l15 sig_type=std_logic lab=outn}
 T {output source, 57 units for 570 uA, drives the 1 pF output load} 1180 -655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -700 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -700 0 0 {name=M5 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 -700 0 0 {name=l17 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3000 -640 0 0 {name=l19 sig_type=std_logic lab=cmtail}
-T {CMFB tail, 4 units a side} 3100 -715 0 0 0.2 0.2 {}
+T {CMFB tail, 6 units a side, stiff diode for CM margin at low R and C} 3100 -715 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -370 -500 0 0 {name=M6 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -390 -500 0 0 {name=l21 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -350 -360 0 1 {name=l23 sig_type=std_logic lab=firstp}
@@ -157,29 +160,31 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 370 -500 0 1 {name=M7 l=1u w=80u ng=8 m=1 model=s
 C {lab_pin.sym} 390 -500 0 1 {name=l25 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 350 -360 0 0 {name=l27 sig_type=std_logic lab=firstn}
 T {wide at L 1u, low Vsg for tail headroom cold} 280 -515 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -500 0 0 {name=M8 l=1u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2800 -500 0 1 {name=l29 sig_type=std_logic lab=sense}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -500 0 0 {name=M8 l=1u w=45u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2700 -500 0 0 {name=l29 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2800 -500 0 1 {name=l30 sig_type=std_logic lab=cmgate}
+T {common-mode loop break, joined above the cell} 2640 -440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3000 -440 0 1 {name=l31 sig_type=std_logic lab=cmfb}
 T {input pair current density, same tail Vsd} 3100 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -500 0 1 {name=M9 l=1u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -500 0 1 {name=M9 l=1u w=45u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3640 -500 0 1 {name=l33 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 3600 -440 0 0 {name=l35 sig_type=std_logic lab=cmref}
 T {matches M8} 3720 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -330 -90 0 1 {name=M10 l=1u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 -90 0 1 {name=l37 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} -350 -155 0 1 {name=l38 sig_type=std_logic lab=loadp}
-T {load, 11:4 to the CMFB diode} -420 -105 0 1 0.2 0.2 {}
+T {load, 11:6 to the CMFB diode} -420 -105 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 330 -90 0 0 {name=M11 l=1u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 -155 0 0 {name=l42 sig_type=std_logic lab=loadn}
-T {load, 11:4 to the CMFB diode} 420 -105 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -700 0 1 {name=M24 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, 11:6 to the CMFB diode} 420 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -700 0 1 {name=M24 l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3640 -700 0 1 {name=l45 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3600 -640 0 1 {name=l47 sig_type=std_logic lab=reftail}
 T {reference-side CMFB tail, matches M5} 3720 -715 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2980 -100 0 0 {name=M12 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 -100 0 0 {name=M12 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3000 -175 0 1 {name=l54 sig_type=std_logic lab=diodep}
 T {CMFB diode, fed by M8 alone so the loads can cut off} 3100 -115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3620 -100 0 1 {name=M13 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3620 -100 0 1 {name=M13 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3600 -175 0 0 {name=l58 sig_type=std_logic lab=dioden}
 T {matches M12} 3740 -115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -330 -220 0 1 {name=M16 l=0.5u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -187,11 +192,11 @@ C {lab_pin.sym} 0 -220 0 1 {name=l61 sig_type=std_logic lab=vcas}
 T {cascode, lifts first-stage gain} -420 -235 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 330 -220 0 0 {name=M17 l=0.5u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode, lifts first-stage gain} 420 -235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3020 -250 0 1 {name=M18 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3020 -250 0 1 {name=M18 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3100 -250 0 1 {name=l69 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2940 -250 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {holds the diode at the load Vds} 3060 -235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -250 0 0 {name=M19 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3580 -250 0 0 {name=M19 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3660 -250 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {matches M18} 3540 -235 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4080 -700 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -210,19 +215,19 @@ T {1k, moves the zero near the second pole} -860 -425 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 -410 0 0 {name=R2 w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 750 -370 0 0 {name=l96 sig_type=std_logic lab=zeron}
 T {1k, moves the zero near the second pole} 860 -425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -750 -330 0 1 {name=C1 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
-T {0.8 pF, sets the unity-gain frequency} -860 -345 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 -330 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
-T {0.8 pF, sets the unity-gain frequency} 860 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -750 -330 0 1 {name=C1 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {0.87 pF, sets the unity-gain frequency, 24u for 60 deg at ff, 85 C, 1.08 V} -860 -345 0 1 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 750 -330 0 0 {name=C2 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {0.87 pF, sets the unity-gain frequency, 24u for 60 deg at ff, 85 C, 1.08 V} 860 -345 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2290 -560 0 0 {name=R3 w=1u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2450 -620 0 1 {name=l101 sig_type=std_logic lab=outp}
 T {75k, light load on the output} 2390 -575 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1650 -560 0 0 {name=R4 w=1u l=288u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {75k, light load on the output} 1750 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2610 -560 0 0 {name=C3 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-T {0.2 pF, bypasses R3 above a few MHz} 2710 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1970 -560 0 0 {name=C4 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-T {0.2 pF, bypasses R4 above a few MHz} 2070 -575 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2610 -560 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {0.6 pF, bypasses R3, zero under the CM crossover} 2710 -575 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1970 -560 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {0.6 pF, bypasses R4, zero under the CM crossover} 2070 -575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -580 -700 0 1 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -560 -700 0 1 {name=l49 sig_type=std_logic lab=ibias}
 T {bleed unit, lifts firstp if the pair is off} -680 -715 0 1 0.2 0.2 {}

@@ -17,12 +17,16 @@ L 4 -100 20 -80 20 {}
 L 4 -100 60 -80 60 {}
 L 4 80 -40 100 -40 {}
 L 4 80 40 100 40 {}
+L 4 80 0 100 0 {}
+L 4 -100 0 -80 0 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=inp dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=inn dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=outp dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=outn dir=out}
+B 5 97.5 -2.5 102.5 2.5 {name=sense dir=out}
+B 5 -102.5 -2.5 -97.5 2.5 {name=cmgate dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=vref dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=ibias dir=in}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
@@ -31,9 +35,11 @@ T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
 T {@name} 80 -100 0 1 0.2 0.2 {}
 T {inp} -75 -66 0 0 0.2 0.2 {}
 T {inn} -75 -46 0 0 0.2 0.2 {}
+T {cmgate} -75 -6 0 0 0.2 0.2 {}
 T {vref} -75 14 0 0 0.2 0.2 {}
 T {ibias} -75 54 0 0 0.2 0.2 {}
 T {outp} 75 -46 0 1 0.2 0.2 {}
+T {sense} 75 -6 0 1 0.2 0.2 {}
 T {outn} 75 34 0 1 0.2 0.2 {}
 T {vdd} 0 -76 0 0 0.2 0.2 {hcenter=true}
 T {vss} 0 64 0 0 0.2 0.2 {hcenter=true}

@@ -40,7 +40,7 @@ def slot_fixture(slot):
     k = slot + 1
     inputs = {f"g{k}p": f"s{k}_gp", f"g{k}n": f"s{k}_gn"}
     outputs = {f"{OUTPUTS[slot]}p": f"s{k}_op", f"{OUTPUTS[slot]}n": f"s{k}_on"}
-    lines = [f"xint{k} s{k}_gp s{k}_gn s{k}_op s{k}_on s{k}_op s{k}_on vref ib{k} b0 b1 b2 b3 b4 vdd 0 integrator"]
+    lines = [f"xint{k} s{k}_gp s{k}_gn s{k}_op s{k}_on s{k}_op s{k}_on s{k}_sense s{k}_sense vref ib{k} b0 b1 b2 b3 b4 vdd 0 integrator"]
     for name, side, start, end, rest in ladder_resistors():
         if end in inputs:
             far = f"s{k}_d{side}" if name == DRIVE_RESISTORS[slot] else "common"

@@ -56,7 +56,7 @@ def test_bench_outside_signoff_fails(monkeypatch):
         spice.environment()
 
 
-# NEAREST CODE BY BISECTION
+# NEAREST CODE SEARCH
 
 def lowpass_of(cutoff_hz):
     freq = np.logspace(4, 7, 301)
@@ -65,7 +65,7 @@ def lowpass_of(cutoff_hz):
 
 
 @pytest.mark.parametrize("target_hz", [0.6e6, 0.97e6, 1.0e6, 1.31e6, 2.5e6])
-def test_bisection_finds_the_nearest_code(monkeypatch, target_hz):
+def test_search_finds_the_nearest_code(monkeypatch, target_hz):
     cutoff_of = {code: 2.0e6 / (1 + code / 16) for code in common.CODES}
     swept = []
 
@@ -77,4 +77,17 @@ def test_bisection_finds_the_nearest_code(monkeypatch, target_hz):
     code, responses = common.search_nearest_code(None, 1.2, target_hz)
     measured = {c: measure.cutoff_below_peak(*lowpass_of(f)) for c, f in cutoff_of.items()}
     assert code == measure.nearest_code(measured, target_hz)
-    assert len(swept) <= 8 and set(swept) == set(responses)
+    assert len(swept) <= 4 and set(swept) == set(responses)
+
+
+@pytest.mark.parametrize("target_hz", [0.7e6, 1.0e6, 1.2e6])
+def test_search_walks_past_a_wrong_prediction(monkeypatch, target_hz):
+    cutoff_of = {code: 1.5e6 - 0.025e6 * code for code in common.CODES}
+
+    def fake_sweep(folder, codes, vdd, name="codes"):
+        return {code: lowpass_of(cutoff_of[code]) for code in codes}
+
+    monkeypatch.setattr(common, "sweep_codes", fake_sweep)
+    code, _ = common.search_nearest_code(None, 1.2, target_hz)
+    measured = {c: measure.cutoff_below_peak(*lowpass_of(f)) for c, f in cutoff_of.items()}
+    assert code == measure.nearest_code(measured, target_hz)

@@ -41,14 +41,20 @@ def deck_head(title, *levels):
     ])
 
 
-def filter_bench(vdd):
-    """The filter with its bias, driven differentially through 100 ohm a side and loaded as specified."""
-    lines = [
+def supply_and_reference(vdd):
+    """Supply through 50 mOhm and the 0.35 V reference through 1 kOhm onto its decap, as a list of lines."""
+    return [
         f"vdd_src vdd_src 0 dc {vdd} ac 0",
         "rsupply vdd_src vdd 0.05",
         "vrefsrc vref_src 0 dc 0.35",
         "rref vref_src vref 1k",
         "xdecap vref 0 cap_cmim w=73u l=73u m=1",
+    ]
+
+
+def filter_bench(vdd):
+    """The filter with its bias, driven differentially through 100 ohm a side and loaded as specified."""
+    lines = supply_and_reference(vdd) + [
         "vinp in_p 0 dc 0.35 ac 0.5",
         "vinn in_n 0 dc 0.35 ac -0.5",
         "rinp in_p inp 100",
@@ -93,10 +99,11 @@ def sweep_codes(folder, codes, vdd, name="codes"):
 
 
 def search_nearest_code(folder, vdd, target_hz=1.0e6):
-    """Code nearest the target cutoff by bisection, with the responses it swept: (code, {code: (freq, gain_db)}).
+    """Code nearest the target cutoff, with the responses it swept: (code, {code: (freq, gain_db)}).
 
-    The cutoff falls as the code rises, so six or seven sweeps find the pair of
-    codes on either side of the target, where all 32 would take four times as long.
+    The cutoff goes as 1 / (16.5 + code), so a sweep at mid-scale predicts the
+    code, and a walk from there finds the pair of codes on either side of the
+    target. That takes three or four sweeps, where bisection took six or seven.
     """
     responses = {}
 
@@ -105,18 +112,26 @@ def search_nearest_code(folder, vdd, target_hz=1.0e6):
             responses.update(sweep_codes(folder, [code], vdd, name=f"search_{code}"))
         return measure.cutoff_below_peak(*responses[code])
 
-    low, high = min(CODES), max(CODES)
-    if cutoff(low) <= target_hz:
-        return low, responses
-    if cutoff(high) >= target_hz:
-        return high, responses
-    while high - low > 1:
-        middle = (low + high) // 2
-        if cutoff(middle) >= target_hz:
-            low = middle
-        else:
-            high = middle
-    return measure.nearest_code({low: cutoff(low), high: cutoff(high)}, target_hz), responses
+    middle = 16
+    units = model.FILTER_FIXED_UNITS
+    guess = round((units + middle) * cutoff(middle) / target_hz - units)
+    code = min(max(guess, min(CODES)), max(CODES))
+
+    # WALK TO THE TARGET
+    # low keeps a cutoff at or above the target, low + 1 falls below it.
+    if cutoff(code) >= target_hz:
+        while code < max(CODES) and cutoff(code + 1) >= target_hz:
+            code += 1
+        if code == max(CODES):
+            return code, responses
+        low = code
+    else:
+        while code > min(CODES) and cutoff(code - 1) < target_hz:
+            code -= 1
+        if code == min(CODES):
+            return code, responses
+        low = code - 1
+    return measure.nearest_code({low: cutoff(low), low + 1: cutoff(low + 1)}, target_hz), responses
 
 
 def cutoffs(responses):

@@ -65,11 +65,7 @@ def integrator_figures(folder, vdd):
     """Unity-gain frequency, Q at 1 MHz and OTA gain of every slot at every code."""
     lines = [
         common.deck_head("integrators in their ladder slots over codes"),
-        f"vdd_src vdd_src 0 dc {vdd}",
-        "rsupply vdd_src vdd 0.05",
-        "vrefsrc vref_src 0 dc 0.35",
-        "rref vref_src vref 1k",
-        "xdecap vref 0 cap_cmim w=73u l=73u m=1",
+        *common.supply_and_reference(vdd),
         "vcommon common 0 dc 0.35",
         "xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias",
         "vramp_load vdd ibramp dc 0",
@@ -140,11 +136,7 @@ def ramp_times(folder, vdd):
     stop = start + len(model.CODES) * period
     lines = [
         common.deck_head("replica ramp time over codes"),
-        f"vdd_src vdd_src 0 dc {vdd}",
-        "rsupply vdd_src vdd 0.05",
-        "vrefsrc vref_src 0 dc 0.35",
-        "rref vref_src vref 1k",
-        "xdecap vref 0 cap_cmim w=73u l=73u m=1",
+        *common.supply_and_reference(vdd),
         "xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias",
         f"ven en_src 0 dc {vdd}",
         f"vrst rst_src 0 pulse({vdd} 0 {start + 0.25}u 1n 1n {period - 0.25 - 0.002}u {period}u)",

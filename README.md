@@ -83,9 +83,10 @@ clone. One calibration transient at typ takes about 2 CPU minutes and the whole 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45
-(with the kit's OSDI models), xschem, Icarus Verilog 13 and the IHP SG13G2 kit in `$PDK_ROOT`. Its last line is
-the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+(with the kit's OSDI models), xschem, Magic, Icarus Verilog 13, OpenROAD, Yosys and KLayout, the
+OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit in `$PDK_ROOT`. Python needs NumPy, pytest, cocotb
+(2.0 or later) and Matplotlib (requirements.txt). Its last line is the verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints before it starts.
 
 Run the calibration at typical, which prints the final code and the cutoff:
 
@@ -100,6 +101,16 @@ two cores), with the results recorded in [doc/crossings.rst](doc/crossings.rst):
 
     make crossings
 
+The records too long for CI use the model, built from block runs at each condition: the calibrated cutoff over
+temperature and supply, and a fixed-seed Monte Carlo of the calibration, written to
+[doc/model_records.rst](doc/model_records.rst) (about 60 CPU minutes). The comparator's kickback at the extreme
+codes is recorded in [doc/kick.rst](doc/kick.rst). The datasheet's curves are drawn from the last
+`signoff run` (build/signoff/filter):
+
+    make records
+    make kick
+    make plots
+
 `make layout` draws the integrator with Magic, adds the resistor marker layer to its GDS, extracts it with Magic
 and merges each device's fingers and each folded resistor into the netlist that the benches simulate
 (layout/merge_devices.py). `make picture` renders doc/integrator_layout.png from the GDS.
@@ -109,19 +120,20 @@ and merges each device's fingers and each folded resistor into the netlist that 
 | block | view | ports |
 |---|---|---|
 | bias | xschem/bias.sch | vdd vss ib_ota1..4 ib_ramp |
-| ota | xschem/ota.sch (drawn inside the integrator) | inp inn outp outn vref ibias vdd vss |
+| ota | xschem/ota.sch (drawn inside the integrator) | inp inn outp outn sense cmgate vref ibias vdd vss |
 | bank | xschem/bank.sch (drawn inside the integrator) | top sw b0..b4 vss |
 | replica_bank | xschem/replica_bank.sch | top b0..b4 vss |
 | ramp | xschem/ramp.sch | vref ibias en rst ramp vdd vss |
 | comparator | xschem/comparator.sch | inp inn clk out vdd vss |
-| integrator | spice/integrator.spice, layout/integrator.tcl | inp inn outp outn topp topn vref ibias b0..b4 vdd vss |
+| integrator | spice/integrator.spice, layout/integrator.tcl | inp inn outp outn topp topn sense cmgate vref ibias b0..b4 vdd vss |
 | filter | spice/filter.spice | inp inn outp outn vref ib1..4 b0..b4 vdd vss |
 | sar_logic | spice/sar_logic.spice | clk rst_n cmp code0..4 strobe ramp_rst tune_en done vdd vss |
 | lpf_top | spice/lpf_top.spice | inp inn outp outn vref clk rst_n done code0..4 vdd vss |
 | tune_sar | rtl/tune_sar.sv | clk rst_n cmp, code[4:0] strobe ramp_rst tune_en done |
 
-The integrator's bank tops (topp, topn) leave the cell apart from the OTA outputs, so that a bench can open the
-differential loop on the cell's ports; the filter joins each pair. The logic runs in ngspice's d_cosim (Icarus)
+The integrator's bank tops (topp, topn) leave the cell apart from the OTA outputs, and its common-mode sense
+apart from the CMFB gate (sense, cmgate), so that a bench can open the differential and the common-mode loop on
+the cell's ports; the filter joins each pair. Every leaf cell has an xschem symbol beside its schematic. The logic runs in ngspice's d_cosim (Icarus)
 and reaches the analog blocks through the kit's sg13g2_buf_2 cells.
 The kit's MOS subcircuits compute junction areas and perimeters from w, l and ng when none are given, so every
 transistor carries them. The schematic leaf cells and the SPICE levels above them carry estimated wire loads; the drawn integrator
@@ -136,11 +148,17 @@ carries its extracted ones.
 | ac | lpf/bench/ac.py | nearest code (by bisection) and its neighbours: atten_2p5mhz_db, ripple_pp_db; noise_uvrms; recovery_us from every output at vdd |
 | psrr | lpf/bench/psrr.py | supply to differential output at the nearest code: psrr_dm_100khz_db |
 | chain | lpf/bench/chain.py | lpf_top from a 1 us supply ramp with rst_n at its end, then 250 kHz, 1 MHz and 2.5 MHz tones: done, code_error_lsb, f3db_mhz, tone_code_error_lsb, rejection_db |
-| ota | benches/ota.sp, lpf/bench/ota_post.py | every slot with its own load at codes 0 and 31, fed from the bias cell, Tian probes on the cell's ports: ugbw_mhz, pm_deg and cmfb_pm_deg (worst of every unity crossing, unwrapped phase), tail and cascode Vsd |
+| ota | benches/ota.sp, lpf/bench/ota_post.py | every slot with its own load at codes 0 and 31, fed from the bias cell, Tian probes on the cell's port pairs (differential at the bank tops, common mode at sense/cmgate combined with the tops): ugbw_mhz, pm_deg and cmfb_pm_deg (worst of every unity crossing, unwrapped phase), tail and cascode Vsd |
 | ramp | benches/ramp.sp | pm_deg, mirror_ratio_0v, mirror_ratio_vref, rst_ohm, ramp_time_ns |
 | startup | benches/startup.sp | settle_us from a 10 us supply ramp, settle_step_us from a supply step |
 | comparator | benches/comparator.sp | a slow triangle across vref: offset_mv, hysteresis_mv, delay_ns, kick_mv |
 | sar_loop | benches/sar_loop.sp | comparator and logic against a bench ramp (`signoff sim` only) |
+| model | lpf/bench/model.py, lpf/model.py | integrators in their ladder slots at every code, replica ramp times, comparator offset, then the model against the filter's AC at the model's code: max_error_db, code, nearest_code, f3db_mhz |
+| logic | lpf/bench/logic.py, tests/logic/ | cocotb bench of tune_sar around the model (cases in tests/cases/logic/) and the Icarus reset test: tests, failures, reset_unknown_outputs |
+| flow | lpf/bench/flow.py, flow/ | tune_sar through the stock OpenROAD flow for ihp-sg13g2, each corner timed alone with a 5 % derate: setup and hold slack at slow and fast, route_violations |
+| kick | benches/kick.sp, records/kick.toml | comparator kickback on the decision at codes 0, 16 and 31 (`make kick` only) |
 
-Design notes are in [doc/design_review.rst](doc/design_review.rst), [doc/failures.rst](doc/failures.rst) and
-[doc/crossings.rst](doc/crossings.rst).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Design notes are in
+[doc/design_review.rst](doc/design_review.rst), [doc/failures.rst](doc/failures.rst),
+[doc/crossings.rst](doc/crossings.rst), [doc/model_records.rst](doc/model_records.rst) and
+[doc/kick.rst](doc/kick.rst).

@@ -160,7 +160,8 @@ circuits held at the four corners; most faults lay in benches that could not fai
      - blocks ota_phase_margin at fast
      - The bench runs every slot with its own ladder load at codes 0 and 31 and reports the worst. INT4 at code
        31 is always the worst. The OTA's second stage is 1.5 times wider with 570 uA a side and its Miller
-       capacitor is 0.8 pF. The layout keeps the two bank tops apart.
+       capacitor is 0.8 pF (0.87 pF since the crossing ff, 85 C, 1.08 V was closed). The layout keeps the two bank
+       tops apart.
      - ota bench in both configurations, every corner
    * - C4
      - The ota bench fed every OTA from an ideal 10 uA.

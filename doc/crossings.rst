@@ -45,10 +45,12 @@ build/crossings/. It also runs the five mismatch samples of the tune bench at fa
 Results
 -------
 
-The figures below come from one run of `make crossings` with the integrator from its extracted layout and every
-other block from its schematic. The limits are the specification's. The comparator's offset row is a sigma over
-mismatch samples at typical (1.13 mV over 20 samples against 1.6 mV), so at the crossings the comparator bench
-prints its nominal figures only, which have no limit.
+The figures below come from one run of `make crossings` on the integrator as it now stands (Miller capacitors
+of 24 um, the CMFB scaled by 1.5 and its loop opened at the sense/cmgate port pair), with the integrator from its
+extracted layout and every other block from its schematic. The limits are the specification's. The comparator's
+offset row is a sigma over mismatch samples at typical (1.13 mV over 20 samples against 1.6 mV), so at the
+crossings the comparator bench prints its nominal figures only, which have no limit. Every block met every row at
+every crossing.
 
 .. list-table:: Tune bench
    :header-rows: 1
@@ -58,74 +60,64 @@ prints its nominal figures only, which have no limit.
      - Nearest
      - Cutoff (MHz)
      - Idle current (mA)
-     - Status
    * - slow_cold
      - 10
      - 10
      - 0.999
-     - 3.67
-     - met
+     - 3.77
    * - fast_hot_low
      - 23
      - 23
      - 0.989
-     - 8.35
-     - met
+     - 8.56
    * - slow_low_rc_hot
      - 23
      - 23
      - 0.991
-     - 7.82
-     - met
+     - 8.01
    * - slow_low_rc_cold
      - 24
      - 24
-     - 0.992
-     - 4.76
-     - met
+     - 0.991
+     - 4.88
    * - fast_high_rc_cold
      - 10
      - 10
-     - 1.001
-     - 4.52
-     - met
+     - 1.000
+     - 4.64
 
 The five mismatch samples at fast_high_rc_cold all returned code 10, the nearest, with cutoffs from 0.999 to
-1.001 MHz.
+1.000 MHz.
 
-.. list-table:: OTA bench, worst slot and code (INT4 at code 31 wherever it ran)
+.. list-table:: OTA bench, worst slot and code
    :header-rows: 1
 
    * - Crossing
      - Unity gain (MHz)
      - Phase margin (deg)
      - CMFB margin (deg)
-     - Status
    * - slow_cold
-     - 145.2
-     - 70.0
-     - 61.2
-     - met
+     - 133.5
+     - 71.5
+     - 61.5
    * - fast_hot_low
-     - 197.3
-     - 59.98
+     - 183.8
+     - 62.1
      - 57.6
-     - missed
    * - slow_low_rc_hot
-     - none
-     - none
-     - none
-     - failed run
+     - 166.7
+     - 64.9
+     - 49.5
    * - slow_low_rc_cold
-     - 185.6
-     - 62.2
-     - 53.5
-     - met
+     - 172.0
+     - 64.1
+     - 53.9
    * - fast_high_rc_cold
-     - 185.3
-     - 69.5
-     - 67.1
-     - met
+     - 170.4
+     - 71.3
+     - 65.6
+
+The differential loop's worst case is INT4 at code 31 everywhere, and the common-mode loop's worst is INT1 or INT4.
 
 .. list-table:: Ramp, startup and comparator benches
    :header-rows: 1
@@ -136,59 +128,53 @@ The five mismatch samples at fast_high_rc_cold all returned code 10, the nearest
      - Bias settling after a step (us)
      - Comparator delay (ns)
      - Kick on vref (mV pp)
-     - Status
    * - slow_cold
      - 59.9
      - 1.0000
      - 0.83
      - 5.8
      - 10.3
-     - met
    * - fast_hot_low
      - 67.3
      - 0.9987
      - 1.19
      - 5.2
      - 17.4
-     - met
    * - slow_low_rc_hot
      - 69.5
      - 1.0000
      - 1.26
      - 6.7
      - 13.2
-     - met
    * - slow_low_rc_cold
      - 64.1
      - 1.0000
      - 0.85
      - 5.8
      - 12.1
-     - met
    * - fast_high_rc_cold
      - 54.8
      - 1.0000
      - 0.58
      - 3.2
      - 22.6
-     - met
 
 The ramp loop needs 45 degrees and the bias 2 us after a step. The bias settles before the end of the 10 us
 supply ramp at every crossing (settle_us is 0).
 
-Open at the crossings
----------------------
+Misses found at the crossings and closed
+----------------------------------------
 
-Both are listed in signoff/pending.
+The first run of the crossings, on the integrator as it was drawn first, left two misses.
 
-- The integrator's loop margin at fast_hot_low is 59.98 degrees in INT4 at code 31, just under the 60 degrees of
-  the specification. No locked corner combines fast MOS with the hot end and the low supply, so this is listed and
-  not a row.
-- The ota bench did not run through at slow_low_rc_hot. Its post stopped on the common-mode loop of INT1 to INT4
-  at code 0: the loop gain read at the CMFB reference gate is near one at low frequency and largest (8 to 11) near
-  15 MHz, at about 130 degrees, and the bench rejects a loop whose sign it cannot confirm. The differential loops
-  of that run read 63 to 79 degrees. Whether the common-mode loop is weak at this crossing or the injection at
-  the reference gate no longer stands for the loop is not found yet.
+- The integrator's loop margin at fast_hot_low was 59.98 degrees in INT4 at code 31, against the 60 degrees of
+  the specification. The Miller capacitors grew from 23 um to 24 um (0.87 pF), for 62.1 degrees now.
+- The ota bench did not run through at slow_low_rc_hot. It read the common-mode loop at the CMFB reference gate,
+  which stands for the loop only while the two CMFB halves reject their own common mode, and their tails are
+  soft at this crossing. The cell now opens the common-mode loop at a port pair, and the loop measured there had
+  26 degrees at slow_low_rc_hot and 43 degrees at slow_low_rc_cold. The CMFB was scaled by 1.5 at the same
+  current density and its sense bypass grown to 0.6 pF, for 49.5 and 53.9 degrees now (failures.rst, "Common-mode
+  margin at low R and C").
 
 Code 1 LSB high at fast_high_rc_cold
 ------------------------------------

@@ -49,7 +49,7 @@ arithmetic before the plan changed. No limit of the specification was eased.
      - blocks code_error at a crossing
      - The replica switches are one eighth as wide as the filter's. They get full gate drive from ground with
        no body effect, so their on-resistance stays close and their leakage falls eightfold.
-     - crossing run at ff, 85 C, 1.08 V (listed as pending until it is run)
+     - crossing run at ff, 85 C, 1.08 V (make crossings, code 23 where 23 is nearest)
    * - R6
      - The offset of the V-to-I amplifier was left out, and a linear sum of the random terms reached 8.8 %
        against the 7 % limit. One LSB is only 2.5 % of C at the fast end.

@@ -1,0 +1,404 @@
+Datasheet: self-calibrating 1 MHz channel-select filter
+=======================================================
+
+The filter is a fully differential, fourth-order, 0.5 dB Chebyshev active-RC low-pass filter with a -3 dB cutoff
+of 1.00 MHz, built as a leapfrog ladder of four identical integrators on IHP SG13G2 (sg13_lv MOS, rppd resistors,
+cap_cmim capacitors). A successive-approximation loop measures the RC product of a replica capacitor bank against
+the 16 MHz clock after reset and sets one 5-bit code on all eight integrating banks, so the cutoff holds over
+process, supply and temperature. The replica carries 16 fixed units against 16.5 in the filter banks, which turns
+the search's truncation into rounding at every code.
+
+Pins
+----
+
+The top level is ``lpf_top`` (spice/lpf_top.spice). The tuning logic ``tune_sar`` (rtl/tune_sar.sv) is placed
+inside it and reaches the analog blocks through the kit's sg13g2_buf_2 cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - inp, inn
+     - input
+     - differential signal input, common mode 0.35 V
+   * - outp, outn
+     - output
+     - differential output, common mode 0.35 V
+   * - vref
+     - input
+     - 0.35 V reference for every OTA common mode, for Rref and for the comparator
+   * - clk
+     - input
+     - 16 MHz clock
+   * - rst_n
+     - input
+     - active-low reset; its rising edge starts a calibration
+   * - done
+     - output
+     - high once the code holds
+   * - code0 .. code4
+     - output
+     - the code on the banks, LSB first
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference
+     - 0.35 V through at most 1 kOhm, decoupled on chip by a 73 um cap_cmim
+   * - Clock
+     - 16 MHz, edges of 1 ns or less
+   * - Source
+     - 100 ohm each side, input common mode 0.35 V
+   * - Load
+     - 1 pF each side and 100 kOhm differential
+
+Calibration
+-----------
+
+The loop runs once after each rising edge of rst_n. Times count from the first clock edge after that edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock edge
+     - Time
+     - Event
+   * - 0 to 63
+     - 0 to 4 us
+     - tune_en high, ramp held in reset while the bias and the ramp amplifier settle
+   * - 64 + 16 k
+     - 4 + k us
+     - step k (k = 0 to 4) opens: trial bit 4 - k set, ramp in reset
+   * - 68 + 16 k
+     - 4.25 + k us
+     - ramp released, charged by vref / Rref into the replica
+   * - 76 + 16 k
+     - 4.75 + k us
+     - strobe high, the comparator decides ramp against vref
+   * - 78 + 16 k
+     - 4.875 + k us
+     - decision read: the bit stays set while the ramp is above vref
+   * - 79 + 16 k
+     - 4.9375 + k us
+     - strobe low
+   * - 144
+     - 9 us
+     - done high, tune_en low, the code holds until the next reset
+
+The window from ramp release to strobe is 8 clocks (500 ns), so the loop sets the code at which the replica's
+Rref C product crosses 500 ns.
+
+Characteristics
+---------------
+
+Every figure below comes from one clean-clone run of the project's CI (``signoff run`` on signoff/filter.toml and
+signoff/integrator.toml) on commit 6550f90, at the four corners of the specification: typ (tt, 1.20 V, 25 C),
+slow (ss, 1.08 V, 85 C, high R and C), slow_cold (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, -40 C,
+low R and C). The view column says what was simulated. "Extracted integrator" means that the integrator (OTA,
+CMFB and both banks) comes from its extracted layout in all four ladder slots, while the bias, ramp, replica
+bank and comparator come from their schematics with estimated wire loads. Mismatch rows use fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 12 16 16
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Where
+     - View
+   * - cutoff
+     - 0.93 to 1.07 MHz
+     - 0.9887 MHz
+     - 0.9762 MHz
+     - slow
+     - extracted integrator
+   * - cutoff_stretch
+     - 0.96 to 1.04 MHz
+     - 0.9887 MHz
+     - 0.9762 MHz
+     - slow
+     - extracted integrator
+   * - cutoff_mismatch
+     - 0.93 to 1.07 MHz
+     - 0.9874 to 0.9888 MHz
+     - 0.9874 MHz
+     - typ sample 3
+     - extracted integrator
+   * - code_error
+     - at most 1 LSB
+     - 0 LSB
+     - 1 LSB
+     - slow
+     - extracted integrator
+   * - supply_noise_code
+     - at most 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - typ
+     - extracted integrator
+   * - supply_current
+     - at most 10 mA
+     - 6.156 mA
+     - 6.156 mA
+     - typ
+     - extracted integrator
+   * - attenuation
+     - at least 36 dB
+     - 41.73 dB
+     - 40.12 dB
+     - slow
+     - extracted integrator
+   * - ripple
+     - at most 1.5 dB
+     - 0.6858 dB
+     - 0.7507 dB
+     - slow_cold
+     - extracted integrator
+   * - psrr
+     - at least 40 dB
+     - 63.03 to 76.51 dB
+     - 56.05 dB
+     - slow sample 6
+     - extracted integrator
+   * - function
+     - at least 36 dB
+     - 43.47 dB
+     - 42.86 dB
+     - slow_cold
+     - extracted integrator
+   * - ota_ugbw
+     - at least 120 MHz
+     - 172.3 MHz
+     - 133.5 MHz
+     - slow_cold
+     - extracted integrator
+   * - ota_phase_margin
+     - at least 60 deg
+     - 67.91 deg
+     - 63.74 deg
+     - fast
+     - extracted integrator
+   * - cmfb_phase_margin
+     - at least 45 deg
+     - 62.65 deg
+     - 57.93 deg
+     - fast
+     - extracted integrator
+   * - ramp_phase_margin
+     - at least 45 deg
+     - 63 deg
+     - 57.54 deg
+     - fast
+     - schematic
+   * - bias_startup
+     - at most 10 us
+     - 0 us
+     - 0 us
+     - typ
+     - schematic
+   * - model_agreement
+     - at most 0.5 dB
+     - 0.036 dB
+     - 0.04297 dB
+     - fast
+     - model
+   * - logic_bench
+     - at most 0
+     - 0
+     - 0
+     - typ
+     - RTL
+   * - logic_bench_ran
+     - at least 1
+     - 127
+     - 127
+     - typ
+     - RTL
+   * - logic_reset
+     - at most 0
+     - 0
+     - 0
+     - typ
+     - RTL
+   * - flow_setup_slow
+     - at least 0 ns
+     - 40.77 ns
+     - 40.77 ns
+     - typ
+     - routed logic
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.6154 ns
+     - 0.6154 ns
+     - typ
+     - routed logic
+   * - flow_setup_fast
+     - at least 0 ns
+     - 41.62 ns
+     - 41.62 ns
+     - typ
+     - routed logic
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.1984 ns
+     - 0.1984 ns
+     - typ
+     - routed logic
+   * - flow_violations
+     - at most 0
+     - 0
+     - 0
+     - typ
+     - routed logic
+   * - chain_done
+     - at least 1
+     - 1
+     - 1
+     - typ
+     - extracted integrator
+   * - chain_cutoff
+     - 0.93 to 1.07 MHz
+     - 0.9892 MHz
+     - 0.9765 MHz
+     - slow
+     - extracted integrator
+   * - chain_code_error
+     - at most 1 LSB
+     - 0 LSB
+     - 1 LSB
+     - slow
+     - extracted integrator
+   * - chain_code_match
+     - at most 0.5 LSB
+     - 0.0009369 LSB
+     - 0.00867 LSB
+     - slow_cold
+     - extracted integrator
+   * - bias_startup_step
+     - at most 2 us
+     - 0.8492 us
+     - 1.296 us
+     - slow
+     - schematic
+   * - comparator_offset
+     - at most 1.6 mV (sigma, 20 samples)
+     - 1.131 mV
+     - 1.131 mV
+     - typ, sigma of 20 samples
+     - schematic
+   * - model_code_error
+     - at most 1 LSB
+     - 0 LSB
+     - 1 LSB
+     - slow
+     - model
+
+The last seven rows are the project's own. They hold the whole circuit from a supply ramp, the bias start-up
+after a supply step, the comparator's offset and the model's own code error to the specification's limits and
+to the budgets of the architecture note.
+
+Curves
+------
+
+.. figure:: magnitude.png
+
+   Filter AC at the calibrated code of each corner, extracted integrator (tune bench).
+
+.. figure:: calibration_spread.png
+
+   Code and cutoff after calibration at the four corners and at the four crossings of the specification's
+   ranges (tune bench; the crossings from the run recorded in crossings.rst). Red lines are the 7 % limits,
+   orange dashed lines the 4 % stretch goal.
+
+.. figure:: calibration_sequence.png
+
+   One calibration of lpf_top at typ: the ramp against vref, the strobe, rst_n and done, and the code on the
+   bus (tune bench, extracted integrator).
+
+.. figure:: model_agreement.png
+
+   The model (dashed) against the transistor filter's AC at the model's calibrated code, and their difference,
+   at every corner (model bench).
+
+.. figure:: integrator_layout.png
+
+   The integrator cell, 74,490 um2: the bank array with its dummy ring on the left, the switch row below it, the
+   OTA column on the right.
+
+Noise, current and area
+-----------------------
+
+- Output noise, 10 kHz to 10 MHz, differential: 108 to 150 uVrms over the corners (ac bench, .noise at the nearest
+  code with the extracted integrator). ngspice has no periodic noise analysis and its devices are silent in
+  transient, so this is the filter with tuning off. The tuning loop is idle once done is high.
+- Supply current with tuning off: 6.16 mA at typ (tune bench, from the calibration transient). Each OTA with
+  its CMFB takes about 1.5 mA at typ (ota bench).
+- Area: the integrator is 74,490 um2 (380 um by 196 um), so the four integrators take about 0.30 mm2. The
+  ladder resistors, the bias, the ramp, the replica bank and the comparator are not drawn.
+
+Model
+-----
+
+The model (lpf/model.py) builds the leapfrog ladder from block figures taken at the corner it models. Each
+integrator is measured in its own ladder slot at every code (lpf/bench/model.py), with every ladder resistor at
+its nodes and the far ends held at the common mode. From the slot's response H at 1 MHz and at 10 Hz it takes
+the unity-gain frequency from the reference resistor, the Q at 1 MHz (Im(1/H) / Re(1/H)) and the OTA's DC gain.
+Each integrator is then 1/T(s) = s/w_u + k2 s^2 + G_total/(G_ref A0), with k2 set so that the Q at 1 MHz is the
+measured one, and the ladder x_k = T_k(s) (sum of r_kj x_j + r_k,in u) is solved at each frequency with the
+prototype's coupling ratios. The replica's ramp time to vref is measured at every code in one transient of the
+ramp, replica bank and comparator, and the comparator's offset from a slow ramp across vref. The calibrated code
+is the model's own five-step search, with the ramp straight from zero and the latch at 500 ns.
+
+- Agreement with the transistor filter's AC from 10 kHz to 2 MHz at the model's calibrated code: at most
+  0.043 dB over the four corners (model bench, limit 0.5 dB).
+- The model's code equals the transistor loop's at typ, slow and slow_cold. At fast the replica at code 24 reaches
+  vref about 0.5 ns after the 500 ns window, so the model's search returns 23 where the loop returns 24. The model
+  takes the latch at exactly eight clocks after the release, while the comparator samples a little after the
+  strobe's buffered edge.
+- The calibrated cutoff over temperature and supply, and a Monte Carlo of the calibration from the mismatch of
+  the ramp and the comparator, are in model_records.rst (``make records``).
+
+Tuning logic
+------------
+
+tune_sar is a 5-bit successive-approximation register with a 64-clock wait, 16 clocks a step and done at clock
+144. A self-checking cocotb bench (tests/logic/tune_sar_bench.py) runs it in Icarus against the model's
+comparator for 127 cases: both ends of the code range, every threshold between two codes from just
+below, at and just above, comparator offsets of either sign, resets in the middle of a search and a second
+calibration after done. Every output is checked half a clock after every edge. A reset test in Icarus
+(tests/logic/reset_tb.sv) checks every output for X and Z from power-up and after resets at seeded points.
+
+The stock OpenROAD flow for ihp-sg13g2 routes tune_sar at 16 MHz (flow/config.mk, flow/constraint.sdc) with the
+slow and fast libraries, and each corner is then timed alone on the routed netlist with its RCX parasitics and
+a 5 % derate. Worst setup slack is 40.8 ns and worst hold slack 0.20 ns, with no routing or antenna
+violation.
+
+Known limits
+------------
+
+- Code error: at slow the calibrated code is 10 where 9 is nearest, 1 LSB, the limit. The extracted integrator
+  lowers the cutoff by an almost constant part of an LSB, while the ladder's trim is a fixed fraction of the
+  capacitance set at typical, so it is worth less at low codes.
+- Kickback: the comparator's kick reads the ramp high by 0.18 to 0.20 LSB at codes 0 and 16 and by 0.10 to 0.12
+  LSB at code 31, at typ, slow and fast (kick.rst, schematic). The constant part is absorbed by the Rref trim at
+  typical. The code-dependent part, about 0.08 LSB across the range, shifts the cutoff by up to 0.5 % and is
+  left as it is.
+- The filter's ladder resistors, the bias, the ramp, the replica bank and the comparator are not drawn. Their
+  figures come from schematics with estimated wire loads.
+- Output noise is a .noise estimate of the filter with tuning off, as stated above.

@@ -24,59 +24,63 @@ search by exactly half an LSB, so the truncating search returns the code nearest
 
 ## Results
 
-Figures come from one clean-clone run of `.ci/run` (`signoff run` on signoff/filter.toml and
-signoff/integrator.toml) at the four corners of the specification: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V,
-85 C, high R and C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C, low R and C). Mismatch rows use
-fixed seeds. The integrator (OTA, common-mode feedback and both banks) is simulated from its extracted layout in
-all four slots of every bench, and every other block from its schematic, so signoff labels the filter's rows "met
-on the schematic". The integrator's own configuration judges the extracted cell alone.
+Figures come from one clean-clone run of `.ci/run` on commit 6550f90 (`signoff run` on signoff/filter.toml and
+signoff/integrator.toml), at the four corners of the specification: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V,
+85 C, high R and C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C, low R and C). Both
+configurations ended SIGNOFF PASS, and signoff/pending is empty. Mismatch rows use fixed seeds. The integrator
+(OTA, common-mode feedback and both banks) is simulated from its extracted layout in all four slots of every
+bench, and every other block from its schematic, so signoff labels the filter's rows "met on the schematic". The
+integrator's own configuration judges the extracted cell alone. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the typical figure of every row beside its worst.
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
-| cutoff after calibration, whole circuit | 0.93 to 1.07 MHz | 0.977 MHz | slow | extracted integrator |
-| cutoff after calibration, stretch | 0.96 to 1.04 MHz | 0.977 MHz | slow | extracted integrator |
-| cutoff under mismatch, 5 samples | 0.93 to 1.07 MHz | 0.988 MHz | typ sample 3 | extracted integrator |
-| code against the nearest code | at most 1 LSB | 1 LSB | slow | extracted integrator |
-| code shift with 50 mVpp on the supply | at most 1 LSB | 0 LSB | every corner | extracted integrator |
-| supply current, tuning off | at most 10 mA | 6.00 mA | typ | extracted integrator |
-| attenuation at 2.5 MHz | at least 36 dB | 40.1 dB | slow | extracted integrator |
-| passband ripple to 0.8 MHz | at most 1.5 dB | 0.72 dB | slow_cold | extracted integrator |
-| supply rejection at 100 kHz, 10 samples | at least 40 dB | 52.0 dB | slow sample 5 | extracted integrator |
-| 2.5 MHz against 250 kHz from power-up | at least 36 dB | 42.8 dB | slow_cold | extracted integrator |
-| OTA unity-gain frequency, filter benches | at least 120 MHz | 145 MHz | slow_cold | extracted integrator |
-| OTA unity-gain frequency, integrator alone | at least 120 MHz | 145 MHz | slow_cold | extracted |
-| integrator loop phase margin | at least 60 deg | 61.5 deg | fast | extracted integrator |
-| CMFB phase margin | at least 45 deg | 60.8 deg | fast | extracted integrator |
-| ramp loop phase margin | at least 45 deg | 57.5 deg | fast | schematic |
-| bias settling after a 10 us supply ramp | at most 10 us | 0 us (settled before the ramp ends) | every corner | schematic |
+| cutoff | 0.93 to 1.07 MHz | 0.9762 MHz | slow | extracted integrator |
+| cutoff_stretch | 0.96 to 1.04 MHz | 0.9762 MHz | slow | extracted integrator |
+| cutoff_mismatch | 0.93 to 1.07 MHz | 0.9874 MHz | typ sample 3 | extracted integrator |
+| code_error | at most 1 LSB | 1 LSB | slow | extracted integrator |
+| supply_noise_code | at most 1 LSB | 0 LSB | typ | extracted integrator |
+| supply_current | at most 10 mA | 6.156 mA | typ | extracted integrator |
+| attenuation | at least 36 dB | 40.12 dB | slow | extracted integrator |
+| ripple | at most 1.5 dB | 0.7507 dB | slow_cold | extracted integrator |
+| psrr | at least 40 dB | 56.05 dB | slow sample 6 | extracted integrator |
+| function | at least 36 dB | 42.86 dB | slow_cold | extracted integrator |
+| ota_ugbw | at least 120 MHz | 133.5 MHz | slow_cold | extracted integrator |
+| ota_phase_margin | at least 60 deg | 63.74 deg | fast | extracted integrator |
+| cmfb_phase_margin | at least 45 deg | 57.93 deg | fast | extracted integrator |
+| ramp_phase_margin | at least 45 deg | 57.54 deg | fast | schematic |
+| bias_startup | at most 10 us | 0 us | typ | schematic |
+| model_agreement | at most 0.5 dB | 0.04297 dB | fast | model |
+| logic_bench | at most 0 | 0 | typ | RTL |
+| logic_bench_ran | at least 1 | 127 | typ | RTL |
+| logic_reset | at most 0 | 0 | typ | RTL |
+| flow_setup_slow | at least 0 ns | 40.77 ns | typ | routed logic |
+| flow_hold_slow | at least 0 ns | 0.6154 ns | typ | routed logic |
+| flow_setup_fast | at least 0 ns | 41.62 ns | typ | routed logic |
+| flow_hold_fast | at least 0 ns | 0.1984 ns | typ | routed logic |
+| flow_violations | at most 0 | 0 | typ | routed logic |
+| chain_done | at least 1 | 1 | typ | extracted integrator |
+| chain_cutoff | 0.93 to 1.07 MHz | 0.9765 MHz | slow | extracted integrator |
+| chain_code_error | at most 1 LSB | 1 LSB | slow | extracted integrator |
+| chain_code_match | at most 0.5 LSB | 0.00867 LSB | slow_cold | extracted integrator |
+| bias_startup_step | at most 2 us | 1.296 us | slow | schematic |
+| comparator_offset | at most 1.6 mV | 1.131 mV | typ, sigma of 20 samples | schematic |
+| model_code_error | at most 1 LSB | 1 LSB | slow | model |
 
-The project adds rows of its own, each held to the specification's limit or budget:
+The rows after flow_violations are the project's own, each held to the specification's limit or a budget of the
+architecture note. The calibrated codes are 16 at typ, 10 at slow and slow_cold and 24 at fast. At slow the
+nearest code is 9, because the extracted integrator lowers the cutoff by an almost constant part of an LSB while
+the ladder's trim, a fixed fraction of the capacitance set at typical, is worth less at low codes. The worst
+integrator in every run is INT4 at code 31, which also drives the output load. Output noise from .noise on the
+filter with the extracted integrators, 10 kHz to 10 MHz, is 108 to 150 uVrms differential (reported, with no limit).
+ngspice has no periodic noise analysis, so the noise of the clocked loop is not included and the figure is an
+estimate for the filter with tuning off.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| chain_done: done after power-up | 1 | 1 | every corner |
-| chain_cutoff: cutoff of the filter in lpf_top after power-up | 0.93 to 1.07 MHz | 0.977 MHz | slow |
-| chain_code_error: code after power-up against the nearest | at most 1 LSB | 1 LSB | slow |
-| chain_code_match: code the filter responds as, against the bus | at most 0.5 LSB | 0.009 LSB | slow_cold |
-| bias_startup_step: bias settling after a supply step | at most 2 us (half the wait) | 1.30 us | slow |
-| comparator_offset: offset sigma, 20 samples | at most 1.6 mV | 1.13 mV | typ |
-
-The calibrated codes are 16 at typ, 10 at slow and slow_cold and 24 at fast. At slow the nearest code is 9
-(1.015 MHz against 0.977 MHz at 10), because the extracted integrator lowers the cutoff by an almost constant
-part of an LSB (0.45 to 0.68) while the ladder's trim, a fixed fraction of the capacitance set at typical, is
-worth less at low codes. The worst integrator in
-every run is INT4 at code 31, which also drives the output load. Output noise from .noise on the filter with the
-extracted integrators, 10 kHz to 10 MHz, is 108 to 150 uVrms differential (reported, with no limit). ngspice has
-no periodic noise analysis, so the noise of the clocked loop is not included and the figure is an estimate for
-the filter with tuning off.
-
-The drawn integrator passes DRC (zero errors in the kit's deck) and LVS, and takes 377 um x 195 um
-(73,700 um2). Its planted layout fault (a half unit's top plate left open) is caught by LVS, and the filter's
-planted circuit fault (bits 3 and 4 of the code bus swapped at the filter) by the cutoff row. The model, the logic
-bench, the reset test, the flow and their two faults are not built yet, and their rows stand in
-[signoff/pending](signoff/pending) with the reason, together with two misses at corner crossings
-([doc/crossings.rst](doc/crossings.rst)). The whole run took 25 minutes on 8 cores (165 CPU minutes) from a clean
-clone. One calibration transient at typ takes about 2 CPU minutes and the whole tune bench about 3.5.
+The drawn integrator passes DRC (zero errors in the kit's deck) and LVS, and takes 74,490 (380 um by 196 um) um2. Four planted
+faults are caught: a half unit's top plate left open in the layout (LVS), bits 3 and 4 of the code bus swapped at
+the filter (cutoff), the replica's MSB group drawn with 8 units (the model's code error, 8 LSB at typ) and the
+comparator read on the strobe's own edge in the logic (the cocotb bench, 124 of 127 cases fail). The whole run
+took 29 minutes on 8 cores (176 CPU minutes) from a clean clone.
 
 ![Integrator layout](doc/integrator_layout.png)
 

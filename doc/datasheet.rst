@@ -371,8 +371,11 @@ is the model's own five-step search, with the ramp straight from zero and the la
   vref about 0.5 ns after the 500 ns window, so the model's search returns 23 where the loop returns 24. The model
   takes the latch at exactly eight clocks after the release, while the comparator samples a little after the
   strobe's buffered edge.
-- The calibrated cutoff over temperature and supply, and a Monte Carlo of the calibration from the mismatch of
-  the ramp and the comparator, are in model_records.rst (``make records``).
+- The calibrated cutoff over temperature (-40 to 85 C) and supply (1.08 to 1.32 V) at typical process stays
+  between 0.989 and 0.999 MHz in the model (codes 15 and 16), and the filter's own AC at those codes agrees within
+  0.04 dB. A Monte Carlo of 1000 draws a corner from the mismatch of the ramp (0.46 to 0.48 % sigma) and the
+  comparator (1.03 to 1.28 mV sigma) lands every draw within 1 LSB of the nearest code and within 4 % of
+  1.00 MHz at typ, slow and fast. Both records are in model_records.rst (``make records``).
 
 Tuning logic
 ------------

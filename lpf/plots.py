@@ -1,7 +1,6 @@
 """Datasheet curves from the run folders of a signoff run of signoff/filter.toml."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -15,15 +14,8 @@ from lpf import spice  # noqa: E402
 
 CORNERS = ("typ", "slow", "slow_cold", "fast")
 CROSSINGS = ("fast_hot_low", "slow_low_rc_hot", "slow_low_rc_cold", "fast_high_rc_cold")
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 SIZE = (6.0, 3.6)
 DPI = 110
-
-
-def figures(log):
-    if not log.exists():
-        raise spice.SimulationError(f"{log} was not written")
-    return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
 
 
 def save(figure, path):
@@ -39,7 +31,7 @@ def magnitude(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         folder = run / "spec" / "tune" / corner
-        code = int(figures(folder / "command.log")["code"])
+        code = int(spice.printed_figures(folder / "command.log")["code"])
         freq, (gain,) = spice.read_table(folder / f"codes_{code}.txt", 1)
         axis.semilogx(freq, gain, label=f"{corner}, code {code}")
     axis.set_xlim(1e4, 1e7)
@@ -59,11 +51,11 @@ def magnitude(run, out):
 def calibration_spread(run, crossings, out):
     rows = []
     for corner in CORNERS:
-        rows.append((corner, figures(run / "spec" / "tune" / corner / "command.log")))
+        rows.append((corner, spice.printed_figures(run / "spec" / "tune" / corner / "command.log")))
     for crossing in CROSSINGS:
         log = crossings / "tune" / "spec" / "tune" / crossing / "command.log"
         if log.exists():
-            rows.append((crossing, figures(log)))
+            rows.append((crossing, spice.printed_figures(log)))
     figure, (codes, cutoffs) = plt.subplots(1, 2, figsize=(7.5, 3.6))
     names = [name for name, _ in rows]
     where = np.arange(len(rows))

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +20,6 @@ MISMATCH_SAMPLES = 20
 DRAWS = 1000
 SEED = 1
 REPLICA_TO_FILTER_SIGMA = 0.002           # MIM matching budget of the architecture note; no run gives it
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def simulate(bench, out, *options):
@@ -32,17 +30,6 @@ def simulate(bench, out, *options):
     (Path(out) / f"{bench}.console").parent.mkdir(parents=True, exist_ok=True)
     (Path(out) / f"{bench}.console").write_text(result.stdout + result.stderr)
     return result.returncode
-
-
-def figures(log):
-    """The 'name = number' lines that a bench printed in its run folder."""
-    if not log.exists():
-        raise spice.SimulationError(f"{log} was not written")
-    found = {name: float(value) for name, value in FIGURE.findall(log.read_text())
-             if re.fullmatch(r"[-+0-9.eE]+|nan|inf", value)}
-    if not found:
-        raise spice.SimulationError(f"{log} holds no figures")
-    return found
 
 
 def run_folders(out, bench):
@@ -61,7 +48,7 @@ def sweep(jobs):
         for vdd in SUPPLIES:
             folder = Path(out) / "spec" / "model" / f"typ_temp_{float(temp)}_vdd_{vdd}"
             try:
-                found = figures(folder / "command.log")
+                found = spice.printed_figures(folder / "command.log")
                 rows.append((temp, vdd, int(found["code"]), int(found["nearest_code"]), found["f3db_mhz"],
                              found["transistor_f3db_mhz"], found["max_error_db"]))
             except (spice.SimulationError, KeyError) as failure:
@@ -80,7 +67,7 @@ def mismatch_sigmas(jobs):
         out = OUT / bench
         status |= simulate(bench, out, "--corner", corners, "--samples", str(MISMATCH_SAMPLES), "-j", str(jobs))
         for corner in MONTE_CARLO_CORNERS:
-            values = [figures(folder / "run.log")[figure] for folder in run_folders(out, bench)
+            values = [spice.printed_figures(folder / "run.log")[figure] for folder in run_folders(out, bench)
                       if folder.name.startswith(f"{corner}_sample_")]
             if len(values) != MISMATCH_SAMPLES:
                 raise spice.SimulationError(f"{bench} at {corner}: {len(values)} of {MISMATCH_SAMPLES} samples ran")

@@ -22,6 +22,7 @@ ERROR = re.compile(r"^(Error|ERROR)\b|aborted|interrupted|[Tt]imestep too small|
 # one voids the run.
 REVERSAL = re.compile(r"^Error: time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI!$", re.MULTILINE)
 REVERSAL_LIMIT_S = 0.5e-9
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -94,3 +95,15 @@ def measured(text, name):
         return float(found[-1])
     except ValueError:
         raise SimulationError(f"measure {name} printed {found[-1]!r}") from None
+
+
+def printed_figures(log):
+    """Every 'name = number' line that a bench printed to a log; a missing log or one without figures raises."""
+    log = Path(log)
+    if not log.exists():
+        raise SimulationError(f"{log} was not written")
+    found = {name: float(value) for name, value in FIGURE.findall(log.read_text())
+             if re.fullmatch(r"[-+0-9.eE]+|nan|inf", value)}
+    if not found:
+        raise SimulationError(f"{log} holds no figures")
+    return found

@@ -63,3 +63,18 @@ def test_a_cell_defined_twice_is_an_error():
     # ngspice keeps the first definition, so a deck's own copy of a listed cell
     # would silently stand aside for the one signoff supplies, or the reverse.
     assert spice.ERROR.search("Warning: redefinition of .subckt integrator, ignored\n")
+
+
+def test_printed_figures_reads_numbers_only(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("code = 16\nf3db_mhz = 0.98865\nnote = garbled\nbench failed: nothing\n")
+    assert spice.printed_figures(log) == {"code": 16.0, "f3db_mhz": 0.98865}
+
+
+def test_printed_figures_needs_a_log_with_figures(tmp_path):
+    with pytest.raises(spice.SimulationError, match="was not written"):
+        spice.printed_figures(tmp_path / "missing.log")
+    empty = tmp_path / "empty.log"
+    empty.write_text("bench failed: no figures\n")
+    with pytest.raises(spice.SimulationError, match="holds no figures"):
+        spice.printed_figures(empty)

@@ -26,28 +26,38 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(BUILD)/layout/integrator.gds $(BUILD)/layout/integrator.spice $(BUILD)/extracted/integrator_merged.spice
+# DRAWN CELLS
+# Each cell drawn by a Magic script layout/CELL.tcl, which writes
+# build/layout/CELL.magic.gds.
+DRAWN := $(filter-out extract,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-$(BUILD)/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
-	@mkdir -p $(@D) && rm -f $(@D)/integrator.magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl
-	$(PYTHON_EXE) layout/extblock.py $(@D)/integrator.magic.gds $@
+layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds $(BUILD)/layout/$(cell).spice $(BUILD)/extracted/$(cell)_merged.spice)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(@D) && rm -f $(@D)/$*.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
+	$(PYTHON_EXE) layout/extblock.py $(@D)/$*.magic.gds $@
 
 # Simulation netlist: Magic's capacitance-only extraction, with each device's
 # fingers and each folded resistor merged.
-$(BUILD)/extracted/integrator_merged.spice: $(BUILD)/layout/integrator.gds $(BUILD)/layout/integrator.spice layout/extract.tcl layout/merge_devices.py
-	@mkdir -p $(@D) && rm -f $(@D)/integrator_magic.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/extracted/magic.log
-	python3 layout/merge_devices.py $(BUILD)/extracted/integrator_magic.spice $(BUILD)/layout/integrator.spice $@
+$(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/layout/%.spice layout/extract.tcl layout/merge_devices.py
+	@mkdir -p $(@D) && rm -f $(@D)/$*_magic.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/extracted/$*_magic.log
+	python3 layout/merge_devices.py $(BUILD)/extracted/$*_magic.spice $(BUILD)/layout/$*.spice $* $@
 
-# LVS schematic: the integrator with the leaf cells it instantiates.
+# LVS schematic of a drawn leaf cell: its xschem netlist.
+$(BUILD)/layout/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+# LVS schematic of the integrator: it with the leaf cells it instantiates.
 $(BUILD)/layout/integrator.spice: spice/integrator.spice $(BUILD)/xschem/ota.spice $(BUILD)/xschem/bank.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
 # The layout picture in doc/ is made here from the built GDS.
-picture: $(BUILD)/layout/integrator.gds
-	$(PYTHON_EXE) layout/picture.py $< doc/integrator_layout.png
+picture: $(DRAWN:%=$(BUILD)/layout/%.gds)
+	@$(foreach cell,$(DRAWN),$(PYTHON_EXE) layout/picture.py $(BUILD)/layout/$(cell).gds doc/$(cell)_layout.png &&) true
 
 rtl: $(BUILD)/rtl/tune_sar.vvp
 

@@ -1,4 +1,4 @@
-"""Merge the extracted integrator's finger-by-finger devices for simulation.
+"""Merge a drawn cell's extracted finger-by-finger devices for simulation.
 
 Magic writes every finger of a transistor and every segment of a folded
 resistor as a device of its own, about 300 transistors and 50 resistor segments
@@ -193,8 +193,8 @@ def schematic_subckt(path, cell):
 
 
 if __name__ == "__main__":
-    source, schematic, target = sys.argv[1:4]
+    source, schematic, cell, target = sys.argv[1:5]
     with open(source) as handle:
-        merged = merge(handle.read(), schematic_subckt(schematic, "integrator"))
+        merged = merge(handle.read(), schematic_subckt(schematic, cell))
     with open(target, "w") as handle:
         handle.write(merged)

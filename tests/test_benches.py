@@ -91,3 +91,57 @@ def test_search_walks_past_a_wrong_prediction(monkeypatch, target_hz):
     code, _ = common.search_nearest_code(None, 1.2, target_hz)
     measured = {c: measure.cutoff_below_peak(*lowpass_of(f)) for c, f in cutoff_of.items()}
     assert code == measure.nearest_code(measured, target_hz)
+
+
+# TONE RATIO BRACKET
+
+def ratio_of(cutoff_hz, tone_hz=1e6, reference_hz=0.5e6):
+    freq, gain = lowpass_of(cutoff_hz)
+    return measure.gain_at(freq, gain, tone_hz) - measure.gain_at(freq, gain, reference_hz)
+
+
+@pytest.mark.parametrize("start", [0, 8, 16, 31])
+@pytest.mark.parametrize("inside", [3.4, 8.6, 16.5, 30.9])
+def test_bracket_holds_the_ratio_from_any_start(start, inside):
+    cutoff_of = {code: 2.0e6 / (1 + code / 16) for code in common.CODES}
+    wanted = ratio_of(2.0e6 / (1 + inside / 16))
+    low, high = common.tone_bracket(wanted, lambda code: ratio_of(cutoff_of[code]), start)
+    assert high == low + 1 and ratio_of(cutoff_of[high]) <= wanted <= ratio_of(cutoff_of[low])
+    assert low == int(inside)
+
+
+def test_bracket_refuses_a_ratio_off_the_codes():
+    cutoff_of = {code: 1.0e6 / (1 + code / 16) for code in common.CODES}
+    with pytest.raises(measure.MeasureError, match="below code 31"):
+        common.tone_bracket(ratio_of(0.3e6), lambda code: ratio_of(cutoff_of[code]), 16)
+    with pytest.raises(measure.MeasureError, match="above every code"):
+        common.tone_bracket(ratio_of(1.2e6) + 1, lambda code: ratio_of(cutoff_of[code]), 16)
+
+
+def test_tuned_figures_agree_with_the_whole_family(monkeypatch):
+    cutoff_of = {code: 1.6e6 / (1 + code / 16) for code in common.CODES}
+    responses = {code: lowpass_of(f) for code, f in cutoff_of.items()}
+    swept = []
+
+    def fake_sweep(folder, codes, vdd, name="codes"):
+        swept.extend(codes)
+        return {code: responses[code] for code in codes}
+
+    monkeypatch.setattr(common, "sweep_codes", fake_sweep)
+    time = np.arange(0, 8.001e-6, 1e-9)
+    inside = 20.3
+    freq, gain = lowpass_of(1.6e6 / (1 + inside / 16))
+    level = {hz: 10 ** (measure.gain_at(freq, gain, hz) / 20) for hz in (0.5e6, 1e6)}
+    output = sum(amplitude * np.sin(2 * np.pi * hz * time) for hz, amplitude in level.items())
+    calibration = common.Calibration(code=9, done=True, idd_off_ma=1.0, first_strobe_s=0.0,
+                                     output=(time, output), window_s=(2e-6, 8e-6))
+    figures = common.tuned_figures(None, 1.2, calibration, 1e6, 0.5e6)
+
+    measured = common.cutoffs(responses)
+    family = {code: (ratio_of(cutoff_of[code]), measured[code]) for code in common.CODES}
+    ratio = measure.tone_ratio_db(time, output, 1e6, 0.5e6, 2e-6, 8e-6)
+    whole, tone_code = measure.cutoff_from_ratio(ratio, family)
+    assert figures["f3db_mhz"] == pytest.approx(whole / 1e6, rel=1e-9)
+    assert figures["tone_code"] == pytest.approx(tone_code, abs=1e-9)
+    assert figures["ideal_code"] == measure.nearest_code(measured)
+    assert len(set(swept)) < 20

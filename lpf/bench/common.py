@@ -218,22 +218,48 @@ wrdata {name}_sequence.txt v(rst_n) v(xdut.ramp) v(vref) v(xdut.strobe) v(done) 
     )
 
 
-def whole_circuit_cutoff(calibration, responses, cutoff, tone_hz, reference_hz):
-    """Cutoff of the filter inside lpf_top and its fractional code, from the tone ratio of the calibration's
-    output mapped through the AC ratio of every code at the same two frequencies."""
-    time, output = calibration.output
-    ratio = measure.tone_ratio_db(time, output, tone_hz, reference_hz, *calibration.window_s)
-    family = {code: (measure.gain_at(freq, gain, tone_hz) - measure.gain_at(freq, gain, reference_hz), cutoff[code])
-              for code, (freq, gain) in responses.items()}
-    return measure.cutoff_from_ratio(ratio, family)
+def tone_bracket(ratio_db, tone_ratio, start):
+    """Pair of neighbouring codes whose AC tone ratios bracket ratio_db, walked from start.
+
+    tone_ratio(code) gives a code's AC ratio; it falls as the code rises while
+    the cutoff lies below about 1.2 MHz. A walk that runs off the codes or into
+    the passband ripple, where the ratio stops rising, finds no pair.
+    """
+    low = min(start, max(CODES) - 1)
+    while tone_ratio(low) < ratio_db:
+        if low == min(CODES) or tone_ratio(low - 1) <= tone_ratio(low):
+            raise measure.MeasureError(f"tone ratio {ratio_db:.3f} dB lies above every code's on the rising branch")
+        low -= 1
+    while tone_ratio(low + 1) > ratio_db:
+        low += 1
+        if low == max(CODES):
+            raise measure.MeasureError(f"tone ratio {ratio_db:.3f} dB lies below code {max(CODES)}'s")
+    return low, low + 1
 
 
 def tuned_figures(folder, vdd, calibration, tone_hz, reference_hz):
-    """Code, its error against the nearest code and the whole-circuit cutoff of a finished calibration."""
-    responses = sweep_codes(folder, CODES, vdd)
-    cutoff = cutoffs(responses)
-    ideal = measure.nearest_code(cutoff)
-    whole, tone_code = whole_circuit_cutoff(calibration, responses, cutoff, tone_hz, reference_hz)
+    """Code, its error against the nearest code and the whole-circuit cutoff of a finished calibration.
+
+    The cutoff inside lpf_top comes from the calibration's tone ratio, mapped
+    through the AC ratio of the two codes on either side of it at the same two
+    frequencies. Those are found by a walk from the code on the bus, which
+    sweeps a few codes where a sweep of all 32 took as long as the calibration.
+    """
+    ideal, responses = search_nearest_code(folder, vdd)
+
+    def response(code):
+        if code not in responses:
+            responses.update(sweep_codes(folder, [code], vdd, name=f"code_{code}"))
+        return responses[code]
+
+    def tone_ratio(code):
+        return measure.gain_at(*response(code), tone_hz) - measure.gain_at(*response(code), reference_hz)
+
+    time, output = calibration.output
+    ratio = measure.tone_ratio_db(time, output, tone_hz, reference_hz, *calibration.window_s)
+    bracket = tone_bracket(ratio, tone_ratio, calibration.code)
+    cutoff = cutoffs({code: response(code) for code in bracket + (calibration.code,)})
+    whole, tone_code = measure.cutoff_from_ratio(ratio, {code: (tone_ratio(code), cutoff[code]) for code in bracket})
     return {
         "code": calibration.code,
         "ideal_code": ideal,

@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl layout picture test signoff check tune clean records plots kick
+.PHONY: all netlists rtl layout picture test signoff check tune clean records plots kick mismatch
 
 all: netlists rtl layout
 
@@ -68,10 +68,26 @@ $(BUILD)/rtl/tune_sar.vvp: $(RTL)
 test:
 	python3 -m pytest -q tests
 
+# SIGN-OFF
+# Every configuration runs at once, each with its own log, because the drawn
+# cells' DRC and LVS run on one thread and the filter's faults use two cores
+# each. The filter takes every core, the cells two each. Logs are printed whole
+# in a fixed order once all have finished.
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+SIGNOFF_LOGS := $(BUILD)/signoff-logs
+
 signoff: all
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	  cores=$$([ $$config = filter ] && nproc || echo 2); \
+	  { signoff run signoff/$$config.toml -j $$cores > $(SIGNOFF_LOGS)/$$config.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$config.exit; } & \
+	done; wait
+	@failed=""; for config in $(CONFIGS); do \
+	  echo "=== signoff run signoff/$$config.toml"; cat $(SIGNOFF_LOGS)/$$config.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$config.exit 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 check: test signoff
 
@@ -88,6 +104,11 @@ records: all
 
 plots:
 	python3 -m lpf.plots $(BUILD)/signoff/filter
+
+# The calibration at the slow corner in 16 fixed-seed mismatch samples, with
+# every drawn cell extracted, written to doc/mismatch.rst.
+mismatch: all
+	python3 -m lpf.mismatch -j $(RECORD_JOBS)
 
 # CROSSINGS
 # Run once before the corners close, outside CI, with the tune bench's mismatch

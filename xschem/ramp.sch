@@ -102,28 +102,6 @@ N 3200 -300 3500 -300 {lab=ramp}
 N 3200 30 3200 100 {lab=vss}
 N 3200 0 3220 0 {lab=vss}
 N 3220 0 3220 100 {lab=vss}
-N -200 100 -200 460 {lab=vss}
-N -200 460 2880 460 {lab=vss}
-N 0 320 0 350 {lab=control}
-N 0 410 0 460 {lab=vss}
-N 320 320 320 350 {lab=cascode_bias}
-N 320 410 320 460 {lab=vss}
-N 640 320 640 350 {lab=ref_cascode}
-N 640 410 640 460 {lab=vss}
-N 960 320 960 350 {lab=out_cascode}
-N 960 410 960 460 {lab=vss}
-N 1280 320 1280 350 {lab=sense}
-N 1280 410 1280 460 {lab=vss}
-N 1600 320 1600 350 {lab=ramp}
-N 1600 410 1600 460 {lab=vss}
-N 1920 320 1920 350 {lab=mirror}
-N 1920 410 1920 460 {lab=vss}
-N 2240 320 2240 350 {lab=tail}
-N 2240 410 2240 460 {lab=vss}
-N 2560 320 2560 350 {lab=ref_branch}
-N 2560 410 2560 460 {lab=vss}
-N 2880 320 2880 350 {lab=sense_branch}
-N 2880 410 2880 460 {lab=vss}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=vref}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=en}
@@ -202,41 +180,9 @@ T {matches M17} 3300 -615 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -450 0 0 {name=M20 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3240 -450 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {matches M18} 3300 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2900 -250 0 0 {name=R1 w=1e-6 l=238.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rref, l trimmed at typical for zero code error with the ramp node loads and the comparator delay} 2880 -265 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 -250 0 0 {name=R1 w=1e-6 l=213.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rref, gain trim of the loop, set with the replica offset for the nearest code at every corner} 2880 -265 0 1 0.2 0.2 {}
 T {RESET} 3100 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 0 {name=M21 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 0 0 0 {name=l85 sig_type=std_logic lab=rst}
 T {92 ohm at slow_cold} 3300 -15 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} 0 220 0 0 0.2 0.2 {}
-T {0.1 fF/um of estimated route. They go when the cell is drawn.} 0 250 0 0 0.2 0.2 {}
-C {capa.sym} 0 380 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 320 0 1 {name=l89 sig_type=std_logic lab=control}
-T {80 um, amplifier to both mirror gates} 60 365 0 0 0.2 0.2 {}
-C {capa.sym} 320 380 0 0 {name=Cw2 m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 320 0 1 {name=l91 sig_type=std_logic lab=cascode_bias}
-T {60 um to both cascode gates} 380 365 0 0 0.2 0.2 {}
-C {capa.sym} 640 380 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 320 0 1 {name=l93 sig_type=std_logic lab=ref_cascode}
-T {10 um} 700 365 0 0 0.2 0.2 {}
-C {capa.sym} 960 380 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 320 0 1 {name=l95 sig_type=std_logic lab=out_cascode}
-T {10 um} 1020 365 0 0 0.2 0.2 {}
-C {capa.sym} 1280 380 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 320 0 1 {name=l97 sig_type=std_logic lab=sense}
-T {50 um, Rref to the amplifier} 1340 365 0 0 0.2 0.2 {}
-C {capa.sym} 1600 380 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 320 0 1 {name=l99 sig_type=std_logic lab=ramp}
-T {20 um, cascode to reset switch} 1660 365 0 0 0.2 0.2 {}
-C {capa.sym} 1920 380 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 320 0 1 {name=l101 sig_type=std_logic lab=mirror}
-T {20 um} 1980 365 0 0 0.2 0.2 {}
-C {capa.sym} 2240 380 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 320 0 1 {name=l103 sig_type=std_logic lab=tail}
-T {20 um} 2300 365 0 0 0.2 0.2 {}
-C {capa.sym} 2560 380 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 320 0 1 {name=l105 sig_type=std_logic lab=ref_branch}
-T {30 um, diode to mirror gate} 2620 365 0 0 0.2 0.2 {}
-C {capa.sym} 2880 380 0 0 {name=Cw10 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2880 320 0 1 {name=l107 sig_type=std_logic lab=sense_branch}
-T {40 um, diode to three gates} 2940 365 0 0 0.2 0.2 {}

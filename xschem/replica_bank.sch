@@ -6,29 +6,17 @@ S {}
 E {}
 N -300 -300 2700 -300 {lab=top}
 N 0 -300 0 -230 {lab=top}
-N 450 -300 450 -230 {lab=top}
 N 900 -300 900 -230 {lab=top}
 N 1350 -300 1350 -230 {lab=top}
 N 1800 -300 1800 -230 {lab=top}
 N 2250 -300 2250 -230 {lab=top}
 N 2700 -300 2700 -230 {lab=top}
 N 0 -170 0 100 {lab=vss}
-N 450 -170 450 100 {lab=vss}
 N 900 -170 900 -30 {lab=plate0}
 N 1350 -170 1350 -30 {lab=plate1}
 N 1800 -170 1800 -30 {lab=plate2}
 N 2250 -170 2250 -30 {lab=plate3}
 N 2700 -170 2700 -30 {lab=plate4}
-N 780 -130 900 -130 {lab=plate0}
-N 1230 -130 1350 -130 {lab=plate1}
-N 1680 -130 1800 -130 {lab=plate2}
-N 2130 -130 2250 -130 {lab=plate3}
-N 2580 -130 2700 -130 {lab=plate4}
-N 780 -70 780 100 {lab=vss}
-N 1230 -70 1230 100 {lab=vss}
-N 1680 -70 1680 100 {lab=vss}
-N 2130 -70 2130 100 {lab=vss}
-N 2580 -70 2580 100 {lab=vss}
 N 900 30 900 100 {lab=vss}
 N 1350 30 1350 100 {lab=vss}
 N 1800 30 1800 100 {lab=vss}
@@ -47,8 +35,8 @@ C {ipin.sym} -300 -40 0 0 {name=p4 lab=b2}
 C {ipin.sym} -300 0 0 0 {name=p5 lab=b3}
 C {ipin.sym} -300 40 0 0 {name=p6 lab=b4}
 C {iopin.sym} -300 100 0 1 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=12.86u l=12.86u m=16 spiceprefix=X}
-T {16 fixed units, half a unit under the filter bank} 100 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=12.86u l=12.86u m=18 spiceprefix=X}
+T {18 fixed units, offset trim of the loop against the ramp node} 100 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=C2 model=cap_cmim w=12.86u l=12.86u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -90 0 1 {name=l4 sig_type=std_logic lab=plate0}
 T {1 unit of 250 fF} 1000 -210 0 0 0.2 0.2 {}
@@ -84,17 +72,3 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2680 0 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13
 C {lab_pin.sym} 2660 0 0 0 {name=l29 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2750 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {1/8 of the filter switch, cuts leakage to vss} 2800 20 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} 0 180 0 0 0.2 0.2 {}
-T {0.1 fF/um of estimated route. A plate load adds to the ramp node while its switch is off. They go when the cell is drawn.} 0 210 0 0 0.2 0.2 {}
-C {capa.sym} 450 -200 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire load"}
-T {200 um over the array} 550 -210 0 0 0.2 0.2 {}
-C {capa.sym} 780 -100 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
-T {30 um to one unit} 760 -110 0 1 0.2 0.2 {}
-C {capa.sym} 1230 -100 0 0 {name=Cw3 m=1 value=4f footprint=1206 device="wire load"}
-T {40 um to two units} 1210 -110 0 1 0.2 0.2 {}
-C {capa.sym} 1680 -100 0 0 {name=Cw4 m=1 value=6f footprint=1206 device="wire load"}
-T {60 um to four units} 1660 -110 0 1 0.2 0.2 {}
-C {capa.sym} 2130 -100 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
-T {100 um to eight units} 2110 -110 0 1 0.2 0.2 {}
-C {capa.sym} 2580 -100 0 0 {name=Cw6 m=1 value=15f footprint=1206 device="wire load"}
-T {150 um to sixteen units} 2560 -110 0 1 0.2 0.2 {}

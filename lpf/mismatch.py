@@ -15,7 +15,7 @@ SAMPLES = 16
 # The same command on commit c88a682, where the integrator was extracted and the
 # replica, ramp, comparator and bias were schematics with estimated wire loads.
 PREVIOUS = {"commit": "c88a682", "codes": "10 in every sample", "nearest": "9 in every sample",
-            "cutoff_mhz": (None, None)}
+            "cutoff_mhz": (0.97455, 0.97644)}
 
 
 def samples():

@@ -161,6 +161,10 @@ def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, to
 
     With tones the differential output is recorded for a window of window_us
     that opens SETTLE_US after the search ends.
+
+    Steps are at most 2 ns. Clock and supply edges are breakpoints, and the
+    truncation-error control shortens the steps at each strobe; against 0.5 ns
+    the cutoff moved by 0.005 % and the code not at all, in half the time.
     """
     reset_us = round(max(RESET_RELEASE_US, power_up_us + 0.03), 4)
     done_us = round(reset_us + CALIBRATION_CLOCKS * CLOCK_NS * 1e-3, 4)
@@ -195,7 +199,7 @@ rload outp outn 100k
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe) vsupply#branch v(xdut.ramp) v(vref) v(rst_n)
-tran 0.5n {stop_us}u uic
+tran 2n {stop_us}u uic
 meas tran idd_off avg i(vsupply) from={done_us + 0.3}u to={stop_us}u
 meas tran done_v find v(done) at={done_check_us}u
 meas tran strobe_at when v(xdut.strobe)={vdd / 2} rise=1

@@ -163,34 +163,6 @@ N 5620 -100 5620 0 {lab=vss}
 N 5560 -500 5560 -100 {lab=drive}
 N 5600 -470 5600 -130 {lab=out}
 N 5600 -300 5950 -300 {lab=out}
-N -200 0 -200 330 {lab=vss}
-N -200 330 3840 330 {lab=vss}
-N 0 190 0 220 {lab=tail}
-N 0 280 0 330 {lab=vss}
-N 320 190 320 220 {lab=dinp}
-N 320 280 320 330 {lab=vss}
-N 640 190 640 220 {lab=dinn}
-N 640 280 640 330 {lab=vss}
-N 960 190 960 220 {lab=outp}
-N 960 280 960 330 {lab=vss}
-N 1280 190 1280 220 {lab=outn}
-N 1280 280 1280 330 {lab=vss}
-N 1600 190 1600 220 {lab=clkb}
-N 1600 280 1600 330 {lab=vss}
-N 1920 190 1920 220 {lab=setb}
-N 1920 280 1920 330 {lab=vss}
-N 2240 190 2240 220 {lab=resetb}
-N 2240 280 2240 330 {lab=vss}
-N 2560 190 2560 220 {lab=set}
-N 2560 280 2560 330 {lab=vss}
-N 2880 190 2880 220 {lab=reset}
-N 2880 280 2880 330 {lab=vss}
-N 3200 190 3200 220 {lab=q}
-N 3200 280 3200 330 {lab=vss}
-N 3520 190 3520 220 {lab=qbar}
-N 3520 280 3520 330 {lab=vss}
-N 3840 190 3840 220 {lab=drive}
-N 3840 280 3840 330 {lab=vss}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -360 0 0 {name=p2 lab=inn}
 C {ipin.sym} -300 -300 0 0 {name=p3 lab=clk}
@@ -293,44 +265,3 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 5580 -500 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 mod
 T {drives the logic input and wire} 5680 -515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5580 -100 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half of M24 width} 5680 -115 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS} 0 100 0 0 0.2 0.2 {}
-T {0.1 fF/um of estimated route, equal on both sides of the latch. They go when the cell is drawn.} 0 130 0 0 0.2 0.2 {}
-C {capa.sym} 0 250 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 190 0 1 {name=l200 lab=tail}
-T {20 um across the pair} 60 235 0 0 0.2 0.2 {}
-C {capa.sym} 320 250 0 0 {name=Cw2 m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 190 0 1 {name=l202 lab=dinp}
-T {15 um} 380 235 0 0 0.2 0.2 {}
-C {capa.sym} 640 250 0 0 {name=Cw3 m=1 value=1.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 190 0 1 {name=l204 lab=dinn}
-T {same as dinp} 700 235 0 0 0.2 0.2 {}
-C {capa.sym} 960 250 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 190 0 1 {name=l206 lab=outp}
-T {20 um, latch and buffer} 1020 235 0 0 0.2 0.2 {}
-C {capa.sym} 1280 250 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 190 0 1 {name=l208 lab=outn}
-T {same as outp} 1340 235 0 0 0.2 0.2 {}
-C {capa.sym} 1600 250 0 0 {name=Cw6 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 190 0 1 {name=l210 lab=clkb}
-T {40 um to tail and reset gates} 1660 235 0 0 0.2 0.2 {}
-C {capa.sym} 1920 250 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 190 0 1 {name=l212 lab=setb}
-T {10 um} 1980 235 0 0 0.2 0.2 {}
-C {capa.sym} 2240 250 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 190 0 1 {name=l214 lab=resetb}
-T {same as setb} 2300 235 0 0 0.2 0.2 {}
-C {capa.sym} 2560 250 0 0 {name=Cw9 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 190 0 1 {name=l216 lab=set}
-T {10 um to the NOR latch} 2620 235 0 0 0.2 0.2 {}
-C {capa.sym} 2880 250 0 0 {name=Cw10 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2880 190 0 1 {name=l218 lab=reset}
-T {same as set} 2940 235 0 0 0.2 0.2 {}
-C {capa.sym} 3200 250 0 0 {name=Cw11 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3200 190 0 1 {name=l220 lab=q}
-T {10 um} 3260 235 0 0 0.2 0.2 {}
-C {capa.sym} 3520 250 0 0 {name=Cw12 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3520 190 0 1 {name=l222 lab=qbar}
-T {same as q} 3580 235 0 0 0.2 0.2 {}
-C {capa.sym} 3840 250 0 0 {name=Cw13 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3840 190 0 1 {name=l224 lab=drive}
-T {5 um} 3900 235 0 0 0.2 0.2 {}

@@ -261,3 +261,53 @@ Hold margin of the routed logic
    With the flow's hold margin at 0.1 ns, the fast corner timed alone came out 1.2 ps short of it, because
    the flow repairs hold with both corners in one session. The margin is now 0.2 ns, which leaves 0.20 ns of
    hold slack at fast.
+
+Drawn loop cells
+----------------
+
+Loop two codes low with every cell extracted
+   With the replica, ramp, comparator and bias drawn, the tune bench returned 14, 8, 9 and 21 where 16, 9, 10 and
+   24 were nearest (typ, slow, slow_cold, fast). The extracted replica carries about 1.5 units more fixed
+   capacitance on the ramp node than its schematic did (its top plates, the off units' floating plates and the
+   ramp output), and the simulated Rref gained its contact heads (below). Those parasitics do not follow the MIM
+   corner, so the replica's offset against the filter moves from 18.4 units at slow to 18.9 at fast, and no single
+   trim held all four corners. Before the drawing the loop already sat 0.18 LSB high at slow and 0.2 LSB low at
+   fast against the filter, because the filter banks' own bit weights are not binary (b3 +0.08 LSB, b4 -0.13 LSB).
+   The fix trims the loop's gain and offset together, both fitted on the model's block runs at the four corners:
+   Rref is 213.5 um (was 238.4 um) and the replica's fixed part is 18 units (was 16), the two spare core sites
+   of its array. The model then puts the replica's exact code 0.17 to 0.37 LSB inside the nearest code's band at
+   every corner, counting the comparator's kick, and the tune bench returns the nearest code at all four.
+
+Rref short by its contact heads in simulation
+   The merge script joined a folded resistor's segments into one device of the summed length, which keeps only
+   two of its contact heads. Rref is drawn as segments of 12 um at most, each with two heads of 35 ohm, so the
+   simulation left out 2 % of its resistance. Segments are now simulated as drawn.
+
+Replica row that no layout could meet
+   The replica's first row bounded its capacitance at code 16 to 32 +- 0.5 steps of its own LSB. An off unit's
+   floating plate adds its parasitic to the ramp node, and the bottom plate of one bare unit already has 3 fF to
+   the substrate, which gives 32.5 to 32.6. The row now bounds the step between neighbouring codes to within
+   0.25 LSB of the mean step, the linearity that the search's rounding margin needs.
+
+Comparator offset from neighbouring tracks
+   The first drawn comparator had 2.3 to 5.1 mV of offset with none on the schematic. The outp gate track ran
+   beside the clock track and outn beside vdd. outp and outn now run as a pair that swaps at the axis in both
+   channels, in opposite senses, so each net has the same neighbours and the nominal offset is 0.000 mV.
+
+Bias resistor drawn 2 um short
+   The segment length of the bias resistor was worked out as 38 / 4 in integer arithmetic, which gave 36 um in
+   place of 38 um. It is now computed in floating point.
+
+Net split at the bias start-up
+   The start-up net reached the upper tracks as a drain and the lower tracks as a gate, and nothing joined the
+   two. It now has a spine of its own.
+
+Kit generator metal on narrow devices
+   On devices of 1 um or less the kit's generator puts Metal2 gate bars 0.12 to 0.165 um from the drain strips and
+   draws bars under the minimum area. Such gates are drawn with Metal1 bars only, contacts get their own Metal2
+   pads, and short bars grow outward. In the comparator a 0.4 um gap between devices then shorted two nets
+   through those pads, so devices there sit 0.6 um apart.
+
+Stale wires after deleting the wire loads
+   Deleting only the estimated wire-load symbols left their wires in the schematic, and xschem exited 10 though it
+   wrote the netlist, which stopped make. The wires went too.

@@ -39,11 +39,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $(@D)/$*.magic.gds $@
 
 # Simulation netlist: Magic's capacitance-only extraction, with each device's
-# fingers and each folded resistor merged.
+# fingers merged, and in the integrator each folded resistor too.
+MERGE_CHAINS := integrator
 $(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/layout/%.spice layout/extract.tcl layout/merge_devices.py
 	@mkdir -p $(@D) && rm -f $(@D)/$*_magic.spice
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/extracted/$*_magic.log
-	python3 layout/merge_devices.py $(BUILD)/extracted/$*_magic.spice $(BUILD)/layout/$*.spice $* $@
+	python3 layout/merge_devices.py $(BUILD)/extracted/$*_magic.spice $(BUILD)/layout/$*.spice $* $@ \
+	  $(if $(filter $*,$(MERGE_CHAINS)),--merge-chains)
 
 # LVS schematic of a drawn leaf cell: its xschem netlist.
 $(BUILD)/layout/%.spice: $(BUILD)/xschem/%.spice

@@ -28,12 +28,13 @@ PYTHON_EXE ?= python3
 
 # DRAWN CELLS
 # Each cell is drawn by its Magic script layout/CELL.tcl, which uses the
-# procedures of layout/draw.tcl and writes build/layout/CELL.magic.gds.
-DRAWN := $(filter-out extract draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+# procedures of layout/draw.tcl (and the bias and ramp the rows of
+# layout/rows.tcl) and writes build/layout/CELL.magic.gds.
+DRAWN := $(filter-out extract draw rows,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds $(BUILD)/layout/$(cell).spice $(BUILD)/extracted/$(cell)_merged.spice)
 
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/extblock.py
 	@mkdir -p $(@D) && rm -f $(@D)/$*.magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl
 	$(PYTHON_EXE) layout/extblock.py $(@D)/$*.magic.gds $@

@@ -45,12 +45,12 @@ build/crossings/. It also runs the five mismatch samples of the tune bench at fa
 Results
 -------
 
-The figures below come from one run of `make crossings` on the integrator as it now stands (Miller capacitors
-of 24 um, the CMFB scaled by 1.5 and its loop opened at the sense/cmgate port pair), with the integrator from its
-extracted layout and every other block from its schematic. The limits are the specification's. The comparator's
-offset row is a sigma over mismatch samples at typical (1.13 mV over 20 samples against 1.6 mV), so at the
+The figures below come from one run of `make crossings` on commit a26acec with every cell drawn: the integrator,
+replica bank, ramp, comparator and bias all from their extracted layouts, with the loop's gain and offset trims
+in place (Rref 213.5 um, 18 fixed replica units). The limits are the specification's. The comparator's offset
+row is a sigma over mismatch samples on the extracted comparator alone (signoff/comparator.toml), so at the
 crossings the comparator bench prints its nominal figures only, which have no limit. Every block met every row at
-every crossing.
+every crossing. The loop's code is within the 1 LSB limit everywhere, but at two crossings it is not the nearest.
 
 .. list-table:: Tune bench
    :header-rows: 1
@@ -64,30 +64,32 @@ every crossing.
      - 10
      - 10
      - 0.999
-     - 3.77
+     - 3.67
    * - fast_hot_low
+     - 24
      - 23
-     - 23
-     - 0.989
-     - 8.56
+     - 0.969
+     - 8.32
    * - slow_low_rc_hot
+     - 24
      - 23
-     - 23
-     - 0.991
-     - 8.01
+     - 0.970
+     - 7.78
    * - slow_low_rc_cold
      - 24
      - 24
      - 0.991
-     - 4.88
+     - 4.72
    * - fast_high_rc_cold
      - 10
      - 10
      - 1.000
-     - 4.64
+     - 4.52
 
-The five mismatch samples at fast_high_rc_cold all returned code 10, the nearest, with cutoffs from 0.999 to
-1.000 MHz.
+At fast_hot_low and slow_low_rc_hot, the two hot crossings with low R and C, the loop returns 24 where 23 is
+nearest (0.969 and 0.970 MHz, 3 % low). Those are the crossings furthest from the four corners on which the
+gain and offset trims were fitted, and the loop's code error is 1 LSB there, the limit. The five mismatch samples
+at fast_high_rc_cold returned code 10, the nearest, in four samples and 9 in one (cutoffs 0.999 to 1.037 MHz).
 
 .. list-table:: OTA bench, worst slot and code
    :header-rows: 1
@@ -97,25 +99,25 @@ The five mismatch samples at fast_high_rc_cold all returned code 10, the nearest
      - Phase margin (deg)
      - CMFB margin (deg)
    * - slow_cold
-     - 133.5
-     - 71.5
-     - 61.5
-   * - fast_hot_low
-     - 183.8
-     - 62.1
-     - 57.6
-   * - slow_low_rc_hot
-     - 166.7
-     - 64.9
-     - 49.5
-   * - slow_low_rc_cold
-     - 172.0
-     - 64.1
-     - 53.9
-   * - fast_high_rc_cold
-     - 170.4
+     - 130.2
      - 71.3
-     - 65.6
+     - 61.1
+   * - fast_hot_low
+     - 179.9
+     - 62.0
+     - 57.4
+   * - slow_low_rc_hot
+     - 163.7
+     - 64.7
+     - 50.3
+   * - slow_low_rc_cold
+     - 167.5
+     - 63.9
+     - 53.5
+   * - fast_high_rc_cold
+     - 165.9
+     - 71.2
+     - 65.3
 
 The differential loop's worst case is INT4 at code 31 everywhere, and the common-mode loop's worst is INT1 or INT4.
 
@@ -129,35 +131,35 @@ The differential loop's worst case is INT4 at code 31 everywhere, and the common
      - Comparator delay (ns)
      - Kick on vref (mV pp)
    * - slow_cold
-     - 59.9
+     - 59.1
      - 1.0000
-     - 0.83
-     - 5.8
-     - 10.3
+     - 0.95
+     - 7.8
+     - 11.1
    * - fast_hot_low
-     - 67.3
-     - 0.9987
-     - 1.19
-     - 5.2
-     - 17.4
+     - 66.9
+     - 0.9988
+     - 1.34
+     - 6.6
+     - 18.1
    * - slow_low_rc_hot
-     - 69.5
+     - 69.2
      - 1.0000
-     - 1.26
-     - 6.7
-     - 13.2
+     - 1.39
+     - 8.9
+     - 14.0
    * - slow_low_rc_cold
-     - 64.1
+     - 64.9
      - 1.0000
-     - 0.85
-     - 5.8
-     - 12.1
+     - 0.96
+     - 7.8
+     - 13.0
    * - fast_high_rc_cold
-     - 54.8
+     - 53.4
      - 1.0000
-     - 0.58
-     - 3.2
-     - 22.6
+     - 0.43
+     - 4.0
+     - 23.5
 
 The ramp loop needs 45 degrees and the bias 2 us after a step. The bias settles before the end of the 10 us
 supply ramp at every crossing (settle_us is 0).
@@ -165,7 +167,8 @@ supply ramp at every crossing (settle_us is 0).
 Misses found at the crossings and closed
 ----------------------------------------
 
-The first run of the crossings, on the integrator as it was drawn first, left two misses.
+An earlier run of the crossings, on the integrator as it was drawn first and with the other cells as
+schematics, left two misses.
 
 - The integrator's loop margin at fast_hot_low was 59.98 degrees in INT4 at code 31, against the 60 degrees of
   the specification. The Miller capacitors grew from 23 um to 24 um (0.87 pF), for 62.1 degrees now.

@@ -5,8 +5,9 @@ The filter is a fully differential, fourth-order, 0.5 dB Chebyshev active-RC low
 of 1.00 MHz, built as a leapfrog ladder of four identical integrators on IHP SG13G2 (sg13_lv MOS, rppd resistors,
 cap_cmim capacitors). A successive-approximation loop measures the RC product of a replica capacitor bank against
 the 16 MHz clock after reset and sets one 5-bit code on all eight integrating banks, so the cutoff holds over
-process, supply and temperature. The replica carries 16 fixed units against 16.5 in the filter banks, which turns
-the search's truncation into rounding at every code.
+process, supply and temperature. Every block is drawn, and the loop's gain (the reference resistor Rref) and
+offset (18 fixed units in the replica) are trimmed against the extracted filter, so that the search returns the
+code nearest 1.00 MHz at every corner.
 
 Pins
 ----
@@ -105,12 +106,12 @@ Rref C product crosses 500 ns.
 Characteristics
 ---------------
 
-Every figure below comes from one clean-clone run of the project's CI (``signoff run`` on signoff/filter.toml and
-signoff/integrator.toml) on commit 6550f90, at the four corners of the specification: typ (tt, 1.20 V, 25 C),
-slow (ss, 1.08 V, 85 C, high R and C), slow_cold (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, -40 C,
-low R and C). The view column says what was simulated. "Extracted integrator" means that the integrator (OTA,
-CMFB and both banks) comes from its extracted layout in all four ladder slots, while the bias, ramp, replica
-bank and comparator come from their schematics with estimated wire loads. Mismatch rows use fixed seeds.
+Every figure below comes from one clean-clone run of the project's CI (``signoff run`` on every configuration in
+signoff/) on commit a26acec, at the four corners of the specification: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V,
+85 C, high R and C), slow_cold (ss, 1.08 V, -40 C, high R and C) and fast (ff, 1.32 V, -40 C, low R and C). The
+view column says what was simulated. "Extracted cells" means that the integrator, replica bank, ramp, comparator
+and bias all come from their extracted layouts, with the ladder resistors and the wiring between cells as
+schematics. The last four rows are judged on each cell alone. Mismatch rows use fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -124,97 +125,97 @@ bank and comparator come from their schematics with estimated wire loads. Mismat
      - View
    * - cutoff
      - 0.93 to 1.07 MHz
-     - 0.9887 MHz
-     - 0.9762 MHz
+     - 0.9885 MHz
+     - 1.014 MHz
      - slow
-     - extracted integrator
+     - extracted cells
    * - cutoff_stretch
      - 0.96 to 1.04 MHz
-     - 0.9887 MHz
-     - 0.9762 MHz
+     - 0.9885 MHz
+     - 1.014 MHz
      - slow
-     - extracted integrator
+     - extracted cells
    * - cutoff_mismatch
      - 0.93 to 1.07 MHz
-     - 0.9874 to 0.9888 MHz
+     - 0.9874 to 1.011 MHz
      - 0.9874 MHz
      - typ sample 3
-     - extracted integrator
+     - extracted cells
    * - code_error
      - at most 1 LSB
      - 0 LSB
-     - 1 LSB
-     - slow
-     - extracted integrator
+     - 0 LSB
+     - typ
+     - extracted cells
    * - supply_noise_code
      - at most 1 LSB
-     - 0 LSB
-     - 0 LSB
+     - 1 LSB
+     - 1 LSB
      - typ
-     - extracted integrator
+     - extracted cells
    * - supply_current
      - at most 10 mA
-     - 6.156 mA
-     - 6.156 mA
+     - 5.987 mA
+     - 5.987 mA
      - typ
-     - extracted integrator
+     - extracted cells
    * - attenuation
      - at least 36 dB
      - 41.73 dB
      - 40.12 dB
      - slow
-     - extracted integrator
+     - extracted cells
    * - ripple
      - at most 1.5 dB
-     - 0.6858 dB
-     - 0.7507 dB
+     - 0.6905 dB
+     - 0.7562 dB
      - slow_cold
-     - extracted integrator
+     - extracted cells
    * - psrr
      - at least 40 dB
-     - 63.03 to 76.51 dB
-     - 56.05 dB
-     - slow sample 6
-     - extracted integrator
+     - 66.44 to 88.94 dB
+     - 55.61 dB
+     - slow sample 8
+     - extracted cells
    * - function
      - at least 36 dB
-     - 43.47 dB
-     - 42.86 dB
-     - slow_cold
-     - extracted integrator
+     - 43.48 dB
+     - 42.21 dB
+     - slow
+     - extracted cells
    * - ota_ugbw
      - at least 120 MHz
-     - 172.3 MHz
-     - 133.5 MHz
+     - 167.9 MHz
+     - 130.2 MHz
      - slow_cold
-     - extracted integrator
+     - extracted cells
    * - ota_phase_margin
      - at least 60 deg
-     - 67.91 deg
-     - 63.74 deg
+     - 67.76 deg
+     - 63.62 deg
      - fast
-     - extracted integrator
+     - extracted cells
    * - cmfb_phase_margin
      - at least 45 deg
-     - 62.65 deg
-     - 57.93 deg
+     - 62.35 deg
+     - 57.52 deg
      - fast
-     - extracted integrator
+     - extracted cells
    * - ramp_phase_margin
      - at least 45 deg
-     - 63 deg
-     - 57.54 deg
+     - 61.98 deg
+     - 57 deg
      - fast
-     - schematic
+     - extracted cells
    * - bias_startup
      - at most 10 us
      - 0 us
      - 0 us
      - typ
-     - schematic
+     - extracted cells
    * - model_agreement
      - at most 0.5 dB
-     - 0.036 dB
+     - 0.03599 dB
      - 0.04297 dB
      - fast
      - model
@@ -271,54 +272,73 @@ bank and comparator come from their schematics with estimated wire loads. Mismat
      - 1
      - 1
      - typ
-     - extracted integrator
+     - extracted cells
    * - chain_cutoff
      - 0.93 to 1.07 MHz
-     - 0.9892 MHz
-     - 0.9765 MHz
+     - 0.9891 MHz
+     - 1.014 MHz
      - slow
-     - extracted integrator
+     - extracted cells
    * - chain_code_error
      - at most 1 LSB
      - 0 LSB
-     - 1 LSB
-     - slow
-     - extracted integrator
+     - 0 LSB
+     - typ
+     - extracted cells
    * - chain_code_match
      - at most 0.5 LSB
-     - 0.0009369 LSB
-     - 0.00867 LSB
+     - 0.0007876 LSB
+     - 0.009911 LSB
      - slow_cold
-     - extracted integrator
+     - extracted cells
    * - bias_startup_step
      - at most 2 us
-     - 0.8492 us
-     - 1.296 us
+     - 0.9831 us
+     - 1.443 us
      - slow
-     - schematic
-   * - comparator_offset
-     - at most 1.6 mV (sigma, 20 samples)
-     - 1.131 mV
-     - 1.131 mV
-     - typ, sigma of 20 samples
-     - schematic
+     - extracted cells
    * - model_code_error
      - at most 1 LSB
-     - 0 LSB
      - 1 LSB
-     - slow
+     - 1 LSB
+     - typ
      - model
+   * - ramp_phase_margin
+     - at least 45 deg
+     - 61.98 deg
+     - 57 deg
+     - fast
+     - extracted ramp alone
+   * - bias_startup
+     - at most 10 us
+     - 0 us
+     - 0 us
+     - typ
+     - extracted bias alone
+   * - comparator_offset
+     - at most 1.6 (sigma, 20 samples) mV
+     - 0.8364 mV
+     - 0.8364 mV
+     - typ, sigma of 20 samples
+     - extracted comparator alone
+   * - replica_steps
+     - at most 0.25 LSB
+     - 0.1415 LSB
+     - 0.1573 LSB
+     - fast
+     - extracted replica_bank alone
 
-The last seven rows are the project's own. They hold the whole circuit from a supply ramp, the bias start-up
-after a supply step, the comparator's offset and the model's own code error to the specification's limits and
-to the budgets of the architecture note.
+The rows from chain_done to model_code_error are the project's own. They hold the whole circuit from a supply
+ramp, the bias start-up after a supply step and the model's own code error to the specification's limits. The
+comparator's offset and the replica's step linearity are held on their cells alone, to the budget of the
+architecture note and to a quarter of an LSB.
 
 Curves
 ------
 
 .. figure:: magnitude.png
 
-   Filter AC at the calibrated code of each corner, extracted integrator (tune bench).
+   Filter AC at the calibrated code of each corner, extracted cells (tune bench).
 
 .. figure:: calibration_spread.png
 
@@ -329,7 +349,7 @@ Curves
 .. figure:: calibration_sequence.png
 
    One calibration of lpf_top at typ: the ramp against vref, the strobe, rst_n and done, and the code on the
-   bus (tune bench, extracted integrator).
+   bus (tune bench, extracted cells).
 
 .. figure:: model_agreement.png
 
@@ -341,16 +361,37 @@ Curves
    The integrator cell, 74,490 um2: the bank array with its dummy ring on the left, the switch row below it, the
    OTA column on the right.
 
+.. figure:: replica_bank_layout.png
+
+   The replica bank, 25,271 um2: the filter's unit and pitch in a 7 by 7 core around b0's unit, a dummy ring,
+   and the switches under the buses.
+
+.. figure:: ramp_layout.png
+
+   The ramp, 19,612 um2: interdigitated mirror, cascode and amplifier rows with dummies, the folded Rref and the
+   75 um compensation capacitor.
+
+.. figure:: comparator_layout.png
+
+   The comparator, 2,043 um2: the cross-quad input pair and the latch mirrored about the axis, the NOR latch and
+   buffer to the right.
+
+.. figure:: bias_layout.png
+
+   The bias, 7,899 um2: the beta-multiplier pair in one common-centroid row with its resistor, the PMOS mirror
+   and the output sinks.
+
 Noise, current and area
 -----------------------
 
 - Output noise, 10 kHz to 10 MHz, differential: 108 to 150 uVrms over the corners (ac bench, .noise at the nearest
-  code with the extracted integrator). ngspice has no periodic noise analysis and its devices are silent in
+  code with the extracted cells). ngspice has no periodic noise analysis and its devices are silent in
   transient, so this is the filter with tuning off. The tuning loop is idle once done is high.
-- Supply current with tuning off: 6.16 mA at typ (tune bench, from the calibration transient). Each OTA with
+- Supply current with tuning off: 5.99 mA at typ (tune bench, from the calibration transient). Each OTA with
   its CMFB takes about 1.5 mA at typ (ota bench).
 - Area: the integrator is 74,490 um2 (380 um by 196 um), so the four integrators take about 0.30 mm2. The
-  ladder resistors, the bias, the ramp, the replica bank and the comparator are not drawn.
+  replica bank takes 25,271 um2, the ramp 19,612 um2, the bias 7,899 um2 and the comparator 2,043 um2, about
+  0.35 mm2 of drawn cells in all. The ladder resistors and the wiring between cells are not drawn.
 
 Model
 -----
@@ -367,15 +408,15 @@ is the model's own five-step search, with the ramp straight from zero and the la
 
 - Agreement with the transistor filter's AC from 10 kHz to 2 MHz at the model's calibrated code: at most
   0.043 dB over the four corners (model bench, limit 0.5 dB).
-- The model's code equals the transistor loop's at typ, slow and slow_cold. At fast the replica at code 24 reaches
-  vref about 0.5 ns after the 500 ns window, so the model's search returns 23 where the loop returns 24. The model
-  takes the latch at exactly eight clocks after the release, while the comparator samples a little after the
-  strobe's buffered edge.
+- The model's code equals the transistor loop's at slow and fast. At typ and slow_cold it is one below (15
+  against 16, 9 against 10), because the model leaves out the comparator's kick, which reads the ramp about
+  0.2 LSB high, and the loop sits 0.17 to 0.19 LSB above a code boundary there.
 - The calibrated cutoff over temperature (-40 to 85 C) and supply (1.08 to 1.32 V) at typical process stays
   between 0.989 and 0.999 MHz in the model (codes 15 and 16), and the filter's own AC at those codes agrees within
   0.04 dB. A Monte Carlo of 1000 draws a corner from the mismatch of the ramp (0.46 to 0.48 % sigma) and the
   comparator (1.03 to 1.28 mV sigma) lands every draw within 1 LSB of the nearest code and within 4 % of
-  1.00 MHz at typ, slow and fast. Both records are in model_records.rst (``make records``).
+  1.00 MHz at typ, slow and fast. Both records are in model_records.rst (``make records``). They were made before
+  the replica, ramp, comparator and bias were drawn and trimmed, and have not been rerun since.
 
 Tuning logic
 ------------
@@ -395,13 +436,14 @@ violation.
 Known limits
 ------------
 
-- Code error: at slow the calibrated code is 10 where 9 is nearest, 1 LSB, the limit. The extracted integrator
-  lowers the cutoff by an almost constant part of an LSB, while the ladder's trim is a fixed fraction of the
-  capacitance set at typical, so it is worth less at low codes.
+- Code error: the loop returns the nearest code at the four corners, but with 0.17 to 0.37 LSB of margin. In 16
+  fixed-seed mismatch samples at slow, 6 return the code above the nearest (mismatch.rst), within the 1 LSB
+  limit. The extracted replica's parasitics do not follow the MIM corner, so the gain and offset trims fit the
+  four corners together rather than holding the replica at exactly half an LSB under the filter.
 - Kickback: the comparator's kick reads the ramp high by 0.18 to 0.20 LSB at codes 0 and 16 and by 0.10 to 0.12
-  LSB at code 31, at typ, slow and fast (kick.rst, schematic). The constant part is absorbed by the Rref trim at
-  typical. The code-dependent part, about 0.08 LSB across the range, shifts the cutoff by up to 0.5 % and is
+  LSB at code 31, at typ, slow and fast (kick.rst, recorded with the schematic comparator). The constant part is
+  absorbed by the trims. The code-dependent part, about 0.08 LSB across the range, shifts the cutoff by up to 0.5 % and is
   left as it is.
-- The filter's ladder resistors, the bias, the ramp, the replica bank and the comparator are not drawn. Their
-  figures come from schematics with estimated wire loads.
+- The filter's ladder resistors and the wiring between the cells are not drawn. The resistors are simulated as
+  single rppd devices and the wiring as the estimated loads of spice/lpf_top.spice.
 - Output noise is a .noise estimate of the filter with tuning off, as stated above.

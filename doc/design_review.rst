@@ -204,3 +204,53 @@ high by 0.18 to 0.20 LSB at codes 0 and 16 and by 0.10 to 0.12 LSB at code 31, s
 them, because the switched units reach the ramp node through their switches more slowly than the latch decides.
 Its code-dependent part, about 0.08 LSB across the range, is left as it is and is stated in the datasheet. The
 constant part is absorbed by the Rref trim.
+
+Review of the drawn integrator, model, logic and flow
+----------------------------------------------------
+
+The signed-off circuit with the drawn integrator was read from a clean-clone CI run and a 16-sample mismatch run
+of the tune bench at slow on the same build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - All 16 mismatch samples at slow returned code 10 where 9 is nearest (0.9746 to 0.9764 MHz), so code_error
+       met its limit only through a systematic error.
+     - degrades code_error margin
+     - The replica, ramp, comparator and bias are drawn and simulated extracted. The extracted replica carries
+       parasitics that do not follow the MIM corner, and the filter banks' bit weights are not binary, so the
+       loop's gain (Rref, now 213.5 um) and offset (18 fixed replica units) were trimmed together on the model
+       over the four corners (failures.rst, "Loop two codes low with every cell extracted"). The tune bench
+       returns the nearest code at all four corners (16, 9, 10 and 24 in the run on commit a26acec). At slow,
+       10 of 16 mismatch samples return the nearest code and the other 6 return one above it, within the
+       limit; the 0 LSB aim is not met under mismatch there. At two of the five crossings (fast_hot_low and
+       slow_low_rc_hot) the loop returns the code above the nearest, also within the limit.
+     - tune bench at every corner (code_error); doc/mismatch.rst (make mismatch); doc/crossings.rst
+       (make crossings)
+   * - D2
+     - CI took 26.8 to 29.8 minutes, 7 of them in the fault phase, where the code-bus fault reruns the tune bench at
+       every corner.
+     - degrades CI margin
+     - The tune bench is the shortest bench whose row the code-bus fault moves, so it was made cheaper. It maps
+       the tone ratio through the two codes that bracket it, found by a walk, instead of sweeping all 32, and
+       the calibration runs in steps of at most 2 ns (same codes and cutoff within 0.005 % at typ and slow_cold). The configurations
+       run at the same time, so the drawn cells' single-threaded checks fill the cores that the faults leave.
+       The clean-clone run on commit a26acec, with four more configurations, took 20 min 46 s on 8 cores (137 CPU
+       minutes), 239 s of it in the filter's fault phase.
+     - CI wall and CPU time in the README
+   * - D3
+     - The comparator's offset, the ramp's mirror ratio and the bias start-up had no drawn view and no DRC, LVS
+       or extracted figure.
+     - blocks sign-off of the loop's budget
+     - Each is drawn, with a configuration of kind analog and one row on the block alone: ramp_phase_margin and
+       bias_startup (locked), comparator_offset (20 samples, moved from the filter's configuration to the
+       extracted comparator's) and replica_steps. A planted layout fault (a replica b4 unit on the b3 plate) is
+       caught by LVS.
+     - signoff/ramp.toml, bias.toml, comparator.toml, replica_bank.toml

@@ -281,7 +281,9 @@ Loop two codes low with every cell extracted
 Rref short by its contact heads in simulation
    The merge script joined a folded resistor's segments into one device of the summed length, which keeps only
    two of its contact heads. Rref is drawn as segments of 12 um at most, each with two heads of 35 ohm, so the
-   simulation left out 2 % of its resistance. Segments are now simulated as drawn.
+   simulation left out 2 % of its resistance. Segments are now simulated as drawn in every cell but the
+   integrator. There the segments of the common-mode sense resistors made the OTA bench's operating points fall
+   back to transient, 6 times slower, so its chains stay merged and those resistors are simulated 2 % low.
 
 Replica row that no layout could meet
    The replica's first row bounded its capacitance at code 16 to 32 +- 0.5 steps of its own LSB. An off unit's

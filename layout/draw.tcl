@@ -1,5 +1,7 @@
 # Drawing procedures shared by the cell scripts, in um.
 
+set layout_dir [file dirname [file normalize [info script]]]
+
 proc q {value} { return [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {

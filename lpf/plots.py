@@ -32,7 +32,11 @@ def magnitude(run, out):
     for corner in CORNERS:
         folder = run / "spec" / "tune" / corner
         code = int(spice.printed_figures(folder / "command.log")["code"])
-        freq, (gain,) = spice.read_table(folder / f"codes_{code}.txt", 1)
+        # The bench swept the code either in its nearest-code search or in its walk to the tone ratio.
+        swept = sorted(folder.glob(f"*_{code}_{code}.txt"))
+        if not swept:
+            raise spice.SimulationError(f"{folder}: no AC sweep of code {code}")
+        freq, (gain,) = spice.read_table(swept[0], 1)
         axis.semilogx(freq, gain, label=f"{corner}, code {code}")
     axis.set_xlim(1e4, 1e7)
     axis.set_ylim(-70, 5)
@@ -40,7 +44,7 @@ def magnitude(run, out):
     axis.axvline(2.5e6, color="grey", linewidth=0.5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("Filter AC at the calibrated code (extracted integrator)")
+    axis.set_title("Filter AC at the calibrated code (extracted cells)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     save(figure, out / "magnitude.png")

@@ -19,37 +19,41 @@ only.
  bias (constant-gm beta multiplier with start-up) --> 10 uA to the four OTAs and the ramp
 ```
 
-The replica bank holds 16 fixed units against 16.5 in the filter banks. That half unit moves every threshold of the
-search by exactly half an LSB, so the truncating search returns the code nearest 1.00 MHz at every corner.
+Every block is drawn. The search truncates, so the replica must sit half an LSB under the filter. On paper that
+is 16 fixed units against 16.5 in the filter banks, but the extracted replica carries parasitics on its ramp node
+that do not follow the MIM corner, and the filter banks' bit weights are not quite binary. The loop's gain
+(Rref, 213.5 um of rppd) and offset (18 fixed replica units) are therefore trimmed together, on the model's block
+runs at the four corners, so that the search returns the code nearest 1.00 MHz at every corner.
 
 ## Results
 
-Figures come from one clean-clone run of `.ci/run` on commit 6550f90 (`signoff run` on signoff/filter.toml and
-signoff/integrator.toml), at the four corners of the specification: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V,
-85 C, high R and C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C, low R and C). Both
-configurations ended SIGNOFF PASS, and signoff/pending is empty. Mismatch rows use fixed seeds. The integrator
-(OTA, common-mode feedback and both banks) is simulated from its extracted layout in all four slots of every
-bench, and every other block from its schematic, so signoff labels the filter's rows "met on the schematic". The
-integrator's own configuration judges the extracted cell alone. The datasheet,
+Figures come from one clean-clone run of `.ci/run` on commit a26acec (`signoff run` on every configuration in
+signoff/), at the four corners of the specification: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 85 C, high R and
+C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C, low R and C). All six configurations (filter,
+integrator, ramp, bias, comparator and replica_bank) ended SIGNOFF PASS, and signoff/pending is empty. Mismatch
+rows use fixed seeds. Every drawn cell (integrator, replica bank, ramp, comparator and bias) is simulated from its
+extracted layout in every bench of the filter; signoff still labels the filter's rows "met on the schematic",
+because a configuration of kind models does not tell the two apart. The ladder resistors and the wiring between
+cells remain schematic. Each cell's own configuration judges the extracted cell alone. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the typical figure of every row beside its worst.
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
-| cutoff | 0.93 to 1.07 MHz | 0.9762 MHz | slow | extracted integrator |
-| cutoff_stretch | 0.96 to 1.04 MHz | 0.9762 MHz | slow | extracted integrator |
-| cutoff_mismatch | 0.93 to 1.07 MHz | 0.9874 MHz | typ sample 3 | extracted integrator |
-| code_error | at most 1 LSB | 1 LSB | slow | extracted integrator |
-| supply_noise_code | at most 1 LSB | 0 LSB | typ | extracted integrator |
-| supply_current | at most 10 mA | 6.156 mA | typ | extracted integrator |
-| attenuation | at least 36 dB | 40.12 dB | slow | extracted integrator |
-| ripple | at most 1.5 dB | 0.7507 dB | slow_cold | extracted integrator |
-| psrr | at least 40 dB | 56.05 dB | slow sample 6 | extracted integrator |
-| function | at least 36 dB | 42.86 dB | slow_cold | extracted integrator |
-| ota_ugbw | at least 120 MHz | 133.5 MHz | slow_cold | extracted integrator |
-| ota_phase_margin | at least 60 deg | 63.74 deg | fast | extracted integrator |
-| cmfb_phase_margin | at least 45 deg | 57.93 deg | fast | extracted integrator |
-| ramp_phase_margin | at least 45 deg | 57.54 deg | fast | schematic |
-| bias_startup | at most 10 us | 0 us | typ | schematic |
+| cutoff | 0.93 to 1.07 MHz | 1.014 MHz | slow | extracted cells |
+| cutoff_stretch | 0.96 to 1.04 MHz | 1.014 MHz | slow | extracted cells |
+| cutoff_mismatch | 0.93 to 1.07 MHz | 0.9874 MHz | typ sample 3 | extracted cells |
+| code_error | at most 1 LSB | 0 LSB | typ | extracted cells |
+| supply_noise_code | at most 1 LSB | 1 LSB | typ | extracted cells |
+| supply_current | at most 10 mA | 5.987 mA | typ | extracted cells |
+| attenuation | at least 36 dB | 40.12 dB | slow | extracted cells |
+| ripple | at most 1.5 dB | 0.7562 dB | slow_cold | extracted cells |
+| psrr | at least 40 dB | 55.61 dB | slow sample 8 | extracted cells |
+| function | at least 36 dB | 42.21 dB | slow | extracted cells |
+| ota_ugbw | at least 120 MHz | 130.2 MHz | slow_cold | extracted cells |
+| ota_phase_margin | at least 60 deg | 63.62 deg | fast | extracted cells |
+| cmfb_phase_margin | at least 45 deg | 57.52 deg | fast | extracted cells |
+| ramp_phase_margin | at least 45 deg | 57 deg | fast | extracted cells |
+| bias_startup | at most 10 us | 0 us | typ | extracted cells |
 | model_agreement | at most 0.5 dB | 0.04297 dB | fast | model |
 | logic_bench | at most 0 | 0 | typ | RTL |
 | logic_bench_ran | at least 1 | 127 | typ | RTL |
@@ -59,30 +63,43 @@ integrator's own configuration judges the extracted cell alone. The datasheet,
 | flow_setup_fast | at least 0 ns | 41.62 ns | typ | routed logic |
 | flow_hold_fast | at least 0 ns | 0.1984 ns | typ | routed logic |
 | flow_violations | at most 0 | 0 | typ | routed logic |
-| chain_done | at least 1 | 1 | typ | extracted integrator |
-| chain_cutoff | 0.93 to 1.07 MHz | 0.9765 MHz | slow | extracted integrator |
-| chain_code_error | at most 1 LSB | 1 LSB | slow | extracted integrator |
-| chain_code_match | at most 0.5 LSB | 0.00867 LSB | slow_cold | extracted integrator |
-| bias_startup_step | at most 2 us | 1.296 us | slow | schematic |
-| comparator_offset | at most 1.6 mV | 1.131 mV | typ, sigma of 20 samples | schematic |
-| model_code_error | at most 1 LSB | 1 LSB | slow | model |
+| chain_done | at least 1 | 1 | typ | extracted cells |
+| chain_cutoff | 0.93 to 1.07 MHz | 1.014 MHz | slow | extracted cells |
+| chain_code_error | at most 1 LSB | 0 LSB | typ | extracted cells |
+| chain_code_match | at most 0.5 LSB | 0.009911 LSB | slow_cold | extracted cells |
+| bias_startup_step | at most 2 us | 1.443 us | slow | extracted cells |
+| model_code_error | at most 1 LSB | 1 LSB | typ | model |
+| ramp_phase_margin | at least 45 deg | 57 deg | fast | extracted ramp alone |
+| bias_startup | at most 10 us | 0 us | typ | extracted bias alone |
+| comparator_offset | at most 1.6 mV | 0.8364 mV | typ, sigma of 20 samples | extracted comparator alone |
+| replica_steps | at most 0.25 LSB | 0.1573 LSB | fast | extracted replica_bank alone |
 
-The rows after flow_violations are the project's own, each held to the specification's limit or a budget of the
-architecture note. The calibrated codes are 16 at typ, 10 at slow and slow_cold and 24 at fast. At slow the
-nearest code is 9, because the extracted integrator lowers the cutoff by an almost constant part of an LSB while
-the ladder's trim, a fixed fraction of the capacitance set at typical, is worth less at low codes. The worst
-integrator in every run is INT4 at code 31, which also drives the output load. Output noise from .noise on the
-filter with the extracted integrators, 10 kHz to 10 MHz, is 108 to 150 uVrms differential (reported, with no limit).
-ngspice has no periodic noise analysis, so the noise of the clocked loop is not included and the figure is an
-estimate for the filter with tuning off.
+The rows from chain_done to model_code_error are the project's own, each held to the specification's limit or a
+budget of the architecture note; comparator_offset and replica_steps are judged on their cells alone. The
+calibrated codes are 16 at typ, 9 at slow, 10 at slow_cold and 24 at fast, the nearest code at every corner. In
+16 fixed-seed mismatch samples at slow, 10 return the nearest code and 6 the code above it
+([doc/mismatch.rst](doc/mismatch.rst)), and at two of the five crossings of the specification's ranges the loop
+also returns the code above the nearest ([doc/crossings.rst](doc/crossings.rst)), both within the 1 LSB limit.
+The model's own search returns one code below the loop at typ and
+slow_cold, because the model leaves out the comparator's kick, which reads the ramp about 0.2 LSB high. The
+worst integrator in every run is INT4 at code 31, which also drives the output load. Output noise from .noise on
+the filter with the extracted cells, 10 kHz to 10 MHz, is reported in the datasheet (no limit). ngspice has no
+periodic noise analysis, so the noise of the clocked loop is not included and the figure is an estimate for the
+filter with tuning off.
 
-The drawn integrator passes DRC (zero errors in the kit's deck) and LVS, and takes 74,490 (380 um by 196 um) um2. Four planted
-faults are caught: a half unit's top plate left open in the layout (LVS), bits 3 and 4 of the code bus swapped at
-the filter (cutoff), the replica's MSB group drawn with 8 units (the model's code error, 8 LSB at typ) and the
-comparator read on the strobe's own edge in the logic (the cocotb bench, 124 of 127 cases fail). The whole run
-took 29 minutes on 8 cores (176 CPU minutes) from a clean clone.
+The integrator takes 74,490 um2 (380 um by 196 um), the replica bank 25,271 um2, the ramp 19,612 um2, the bias
+7,899 um2 and the comparator 2,043 um2. Every cell passes DRC (zero errors in the kit's deck) and LVS. Five planted
+faults are caught: a half unit's top plate left open in the integrator (LVS), a replica b4 unit drawn on the b3
+plate (LVS), bits 3 and 4 of the code bus swapped at the filter (cutoff), the replica's MSB group drawn with 8
+units in schematic and layout alike (the model's code error, 8 LSB at slow) and the comparator read on the
+strobe's own edge in the logic (the cocotb bench). The whole run took 20 minutes 46 seconds on 8 cores (137 CPU
+minutes) from a clean clone, of which the filter's fault phase took 4 minutes.
 
 ![Integrator layout](doc/integrator_layout.png)
+
+![Replica bank](doc/replica_bank_layout.png) ![Ramp](doc/ramp_layout.png)
+
+![Comparator](doc/comparator_layout.png) ![Bias](doc/bias_layout.png)
 
 ## Sign-off
 
@@ -100,35 +117,41 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make check
 
-Run each block's shortest bench at the crossings of the specification's ranges (outside CI, about 25 minutes on
-two cores), with the results recorded in [doc/crossings.rst](doc/crossings.rst):
+Run each block's shortest bench at the crossings of the specification's ranges (outside CI, about 20 minutes on
+six cores), with the results recorded in [doc/crossings.rst](doc/crossings.rst):
 
     make crossings
 
 The records too long for CI use the model, built from block runs at each condition: the calibrated cutoff over
 temperature and supply, and a fixed-seed Monte Carlo of the calibration, written to
 [doc/model_records.rst](doc/model_records.rst) (about 60 CPU minutes). The comparator's kickback at the extreme
-codes is recorded in [doc/kick.rst](doc/kick.rst). The datasheet's curves are drawn from the last
-`signoff run` (build/signoff/filter):
+codes is recorded in [doc/kick.rst](doc/kick.rst). Both records were made before the loop's cells were drawn and
+have not been rerun. The datasheet's curves are drawn from the last `signoff run` (build/signoff/filter):
 
     make records
     make kick
     make plots
 
-`make layout` draws the integrator with Magic, adds the resistor marker layer to its GDS, extracts it with Magic
-and merges each device's fingers and each folded resistor into the netlist that the benches simulate
-(layout/merge_devices.py). `make picture` renders doc/integrator_layout.png from the GDS.
+`make layout` draws every cell with its Magic script (layout/CELL.tcl, with the shared procedures of
+layout/draw.tcl), adds the resistor marker layer to its GDS, extracts it with Magic and merges each device's
+fingers into the netlist that the benches simulate (layout/merge_devices.py). Resistor segments stay as drawn,
+each with its contact heads, except in the integrator, whose folded resistors are merged. `make picture` renders doc/CELL_layout.png from each GDS.
+
+The calibration at slow in 16 fixed-seed mismatch samples, with every cell extracted, is recorded in
+[doc/mismatch.rst](doc/mismatch.rst) (about 10 minutes on three cores):
+
+    make mismatch
 
 ## Blocks
 
 | block | view | ports |
 |---|---|---|
-| bias | xschem/bias.sch | vdd vss ib_ota1..4 ib_ramp |
+| bias | xschem/bias.sch, layout/bias.tcl | vdd vss ib_ota1..4 ib_ramp |
 | ota | xschem/ota.sch (drawn inside the integrator) | inp inn outp outn sense cmgate vref ibias vdd vss |
 | bank | xschem/bank.sch (drawn inside the integrator) | top sw b0..b4 vss |
-| replica_bank | xschem/replica_bank.sch | top b0..b4 vss |
-| ramp | xschem/ramp.sch | vref ibias en rst ramp vdd vss |
-| comparator | xschem/comparator.sch | inp inn clk out vdd vss |
+| replica_bank | xschem/replica_bank.sch, layout/replica_bank.tcl | top b0..b4 vss |
+| ramp | xschem/ramp.sch, layout/ramp.tcl | vref ibias en rst ramp vdd vss |
+| comparator | xschem/comparator.sch, layout/comparator.tcl | inp inn clk out vdd vss |
 | integrator | spice/integrator.spice, layout/integrator.tcl | inp inn outp outn topp topn sense cmgate vref ibias b0..b4 vdd vss |
 | filter | spice/filter.spice | inp inn outp outn vref ib1..4 b0..b4 vdd vss |
 | sar_logic | spice/sar_logic.spice | clk rst_n cmp code0..4 strobe ramp_rst tune_en done vdd vss |
@@ -140,22 +163,23 @@ apart from the CMFB gate (sense, cmgate), so that a bench can open the different
 the cell's ports; the filter joins each pair. Every leaf cell has an xschem symbol beside its schematic. The logic runs in ngspice's d_cosim (Icarus)
 and reaches the analog blocks through the kit's sg13g2_buf_2 cells.
 The kit's MOS subcircuits compute junction areas and perimeters from w, l and ng when none are given, so every
-transistor carries them. The schematic leaf cells and the SPICE levels above them carry estimated wire loads; the drawn integrator
-carries its extracted ones.
+transistor carries them. The SPICE levels above the cells carry estimated wire loads between the cells; every drawn
+cell carries its extracted ones.
 
 ## Benches
 
 | bench | kind | figures |
 |---|---|---|
-| tune | lpf/bench/tune.py | calibration transient of lpf_top with 500 kHz and 1 MHz tones, then AC of the filter at every code: code, ideal_code, code_error_lsb, f3db_mhz (the filter in lpf_top, from the tone ratio mapped through the AC family), ac_f3db_mhz, tone_code, idd_off_ma |
+| tune | lpf/bench/tune.py | calibration transient of lpf_top with 500 kHz and 1 MHz tones, then AC of the filter at the codes that bracket the tone ratio and around the nearest code: code, ideal_code, code_error_lsb, f3db_mhz (the filter in lpf_top, from the tone ratio mapped through the AC family), ac_f3db_mhz, tone_code, idd_off_ma |
 | noise | lpf/bench/noise.py | quiet calibration and three with the supply square (rising edge on the strobe, falling edge on the strobe, 25 ns later): code_shift_lsb |
-| ac | lpf/bench/ac.py | nearest code (by bisection) and its neighbours: atten_2p5mhz_db, ripple_pp_db; noise_uvrms; recovery_us from every output at vdd |
+| ac | lpf/bench/ac.py | nearest code (predicted from mid-scale, then walked) and its neighbours: atten_2p5mhz_db, ripple_pp_db; noise_uvrms; recovery_us from every output at vdd |
 | psrr | lpf/bench/psrr.py | supply to differential output at the nearest code: psrr_dm_100khz_db |
 | chain | lpf/bench/chain.py | lpf_top from a 1 us supply ramp with rst_n at its end, then 250 kHz, 1 MHz and 2.5 MHz tones: done, code_error_lsb, f3db_mhz, tone_code_error_lsb, rejection_db |
 | ota | benches/ota.sp, lpf/bench/ota_post.py | every slot with its own load at codes 0 and 31, fed from the bias cell, Tian probes on the cell's port pairs (differential at the bank tops, common mode at sense/cmgate combined with the tops): ugbw_mhz, pm_deg and cmfb_pm_deg (worst of every unity crossing, unwrapped phase), tail and cascode Vsd |
 | ramp | benches/ramp.sp | pm_deg, mirror_ratio_0v, mirror_ratio_vref, rst_ohm, ramp_time_ns |
 | startup | benches/startup.sp | settle_us from a 10 us supply ramp, settle_step_us from a supply step |
-| comparator | benches/comparator.sp | a slow triangle across vref: offset_mv, hysteresis_mv, delay_ns, kick_mv |
+| comparator | benches/comparator.sp | a slow triangle across vref: offset_mv, hysteresis_mv, delay_ns, kick_mv (signoff/comparator.toml) |
+| replica_bank | benches/replica_bank.sp | ramp-node capacitance at every code: lsb_ff, units_16, dnl_lsb (signoff/replica_bank.toml) |
 | sar_loop | benches/sar_loop.sp | comparator and logic against a bench ramp (`signoff sim` only) |
 | model | lpf/bench/model.py, lpf/model.py | integrators in their ladder slots at every code, replica ramp times, comparator offset, then the model against the filter's AC at the model's code: max_error_db, code, nearest_code, f3db_mhz |
 | logic | lpf/bench/logic.py, tests/logic/ | cocotb bench of tune_sar around the model (cases in tests/cases/logic/) and the Icarus reset test: tests, failures, reset_unknown_outputs |
@@ -164,5 +188,5 @@ carries its extracted ones.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Design notes are in
 [doc/design_review.rst](doc/design_review.rst), [doc/failures.rst](doc/failures.rst),
-[doc/crossings.rst](doc/crossings.rst), [doc/model_records.rst](doc/model_records.rst) and
-[doc/kick.rst](doc/kick.rst).
+[doc/crossings.rst](doc/crossings.rst), [doc/mismatch.rst](doc/mismatch.rst),
+[doc/model_records.rst](doc/model_records.rst) and [doc/kick.rst](doc/kick.rst).

@@ -93,7 +93,9 @@ faults are caught: a half unit's top plate left open in the integrator (LVS), a 
 plate (LVS), bits 3 and 4 of the code bus swapped at the filter (cutoff), the replica's MSB group drawn with 8
 units in schematic and layout alike (the model's code error, 8 LSB at slow) and the comparator read on the
 strobe's own edge in the logic (the cocotb bench). The whole run took 20 minutes 46 seconds on 8 cores (137 CPU
-minutes) from a clean clone, of which the filter's fault phase took 4 minutes.
+minutes) from a clean clone, of which the filter's fault phase took 4 minutes. A second clean-clone run on commit
+4078326, after the bias and ramp scripts moved their shared rows to layout/rows.tcl, gave the same figures in
+every configuration in 19 minutes 58 seconds (133 CPU minutes).
 
 ![Integrator layout](doc/integrator_layout.png)
 

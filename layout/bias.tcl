@@ -48,20 +48,6 @@ foreach net $spine_nets {
 set column_x0 [expr {$x + 2.0}]
 set cell_top 95.0
 
-proc track {net xs y} {
-  global spine reach
-  set x0 [tcl::mathfunc::min {*}$xs]
-  set x1 [tcl::mathfunc::max {*}$xs]
-  if {[info exists spine($net)]} {
-    set sx $spine($net)
-    set x0 [expr {min($sx, $x0)}]
-    set x1 [expr {max($sx, $x1)}]
-    rect via4 [expr {$sx - 0.2}] [expr {$y - 0.15}] [expr {$sx + 0.2}] [expr {$y + 0.15}]
-    lappend reach($net) $y
-  }
-  rect metal4 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
-}
-
 # ROWS
 # From the top: the PMOS mirror as M3 M4 M4 M3, two fingers a segment so
 # that each drain is shared, and the start-up branch apart from the core.

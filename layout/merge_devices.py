@@ -156,9 +156,10 @@ def spread(net, moved):
     return [(first, weight), (last, 1.0 - weight)]
 
 
-def segment_lines(resistors):
+def device_lines(devices):
+    """Devices as extracted, one line each."""
     return [f"{name} {' '.join(nets)} {model} " + " ".join(f"{k}={v}" for k, v in params.items())
-            for name, nets, model, params in resistors]
+            for name, nets, model, params in devices]
 
 
 def merge(text, subckt, merge_chains):
@@ -181,9 +182,8 @@ def merge(text, subckt, merge_chains):
     if merge_chains:
         resistor_lines, moved = merge_resistors(resistors, fixed)
     else:
-        resistor_lines, moved = segment_lines(resistors), {}
-    mim_lines = [f"{name} {' '.join(nets)} {model} " + " ".join(f"{k}={v}" for k, v in params.items())
-                 for name, nets, model, params in mims]
+        resistor_lines, moved = device_lines(resistors), {}
+    mim_lines = device_lines(mims)
     capacitor_lines = merge_capacitors(capacitors, moved)
 
     # Nets that only parasitic capacitors reach get a high resistance to ground

@@ -1,5 +1,21 @@
 # Device rows shared by the bias and the ramp: each script gives its device,
-# resistor and floorplan tables and its track procedure, and this draws the rows.
+# resistor and floorplan tables and its spines, and this draws the rows.
+
+# Metal4 track at height y over the points xs, from the spine of its net if it
+# has one.
+proc track {net xs y} {
+  global spine reach
+  set x0 [tcl::mathfunc::min {*}$xs]
+  set x1 [tcl::mathfunc::max {*}$xs]
+  if {[info exists spine($net)]} {
+    set sx $spine($net)
+    set x0 [expr {min($sx, $x0)}]
+    set x1 [expr {max($sx, $x1)}]
+    rect via4 [expr {$sx - 0.2}] [expr {$y - 0.15}] [expr {$sx + 0.2}] [expr {$y + 0.15}]
+    lappend reach($net) $y
+  }
+  rect metal4 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
+}
 
 foreach {name type width length fingers drain gate source bulk} $devices {
   set device($name) [list $type $width $length $fingers $drain $gate $source $bulk]

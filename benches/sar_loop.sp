@@ -23,7 +23,7 @@ vrst rst_source vss pwl(0 0 1u 0 1.001u {vdd})
 rrst rst_source rst_n 50
 
 * LOGIC AND COMPARATOR
-xlogic clk rst_n cmp code0 code1 code2 code3 code4 strobe ramp_rst tune_en done vdd vss sar_logic
+xlogic clk rst_n cmp code0 code1 code2 code3 code4 strobe ramp_rst plate_rst hold tune_en done vdd vss sar_logic
 xcmp ramp vref strobe cmp vdd vss comparator
 
 * CODE LOADS
@@ -39,11 +39,21 @@ cw_code2 code2 vss 100f
 cw_code3 code3 vss 100f
 cw_code4 code4 vss 100f
 
+* CONTROL LOADS
+* Estimated gate loads of the replica's plate switches and the ramp's steering pair.
+xgate_plate vss plate_rst vss vss sg13_lv_nmos w=16u l=1u ng=4 m=1
+xgate_hold vdd hold vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+cw_plate_rst plate_rst vss 40f
+cw_hold hold vss 40f
+cw_ramp_rst ramp_rst vss 40f
+
 * BENCH RAMP
-* The charging current falls by ilsb per code step, so the ramp crosses vref at strobe
-* time between codes 13 and 14 at typ and the search has a known answer.
-bramp vdd ramp i = v(tune_en) / {vdd} * ({iramp0} - {ilsb} * (v(code0) + 2 * v(code1) + 4 * v(code2)
-+ + 8 * v(code3) + 16 * v(code4)) / {vdd})
+* The charging current falls by ilsb per code step, so at the end of the window the ramp
+* stands at vref between codes 13 and 14 at typ and the search has a known answer. The
+* current flows only while hold is low, and the node then holds its voltage until the
+* next reset.
+bramp vdd ramp i = v(tune_en) / {vdd} * (1 - v(hold) / {vdd}) * ({iramp0} - {ilsb} * (v(code0) + 2 * v(code1)
++ + 4 * v(code2) + 8 * v(code3) + 16 * v(code4)) / {vdd})
 xcramp ramp vss cap_cmim w=73e-6 l=73e-6 m=1
 xreset ramp ramp_rst vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
@@ -67,8 +77,8 @@ xstep step_inp step_inn clock_buffered step_out vdd vss comparator
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(ramp) v(vref) v(ramp_rst) v(strobe) v(cmp) v(done) v(tune_en) v(code0) v(code1) v(code2) v(code3) v(code4)
-+ v(clock_buffered) v(offset_out) v(offset_source) v(offset_ref_source) v(step_out) v(vdd)
+save v(ramp) v(vref) v(ramp_rst) v(plate_rst) v(hold) v(strobe) v(cmp) v(done) v(tune_en) v(code0) v(code1)
++ v(code2) v(code3) v(code4) v(clock_buffered) v(offset_out) v(offset_source) v(offset_ref_source) v(step_out) v(vdd)
 tran 0.2n 10.2u
 
 let last = length(time) - 1
@@ -79,12 +89,22 @@ let done_flag = v(done)[last] gt half
 
 * DECISIONS
 * Every step is checked against the ramp and vref at the strobe edge, before the pair kicks back.
+* hold first rises in the wait, so a step's rise is the one after its number.
 let decision_errors = 0
 let worst_margin_mv = 1000
+let worst_droop_mv = 0
 let weight = 16
 foreach edge 1 2 3 4 5
   meas tran strobe_time when v(strobe)=$&half rise=$edge
   meas tran ramp_seen find v(ramp) at=strobe_time
+  let hold_edge = $edge + 1
+  meas tran hold_time when v(hold)=$&half rise=$&hold_edge
+  let held_at = hold_time + 2n
+  meas tran ramp_held find v(ramp) at=$&held_at
+  let droop_mv = abs(ramp_seen - ramp_held) * 1000
+  if droop_mv gt worst_droop_mv
+    let worst_droop_mv = droop_mv
+  end
   meas tran vref_seen find v(vref) at=strobe_time
   let margin_mv = (ramp_seen - vref_seen) * 1000
   let kept = floor(code / weight) - 2 * floor(code / (2 * weight))
@@ -112,6 +132,7 @@ echo "code = $&code"
 echo "done = $&done_flag"
 echo "decision_errors = $&decision_errors"
 echo "worst_margin_mv = $&worst_margin_mv"
+echo "hold_droop_mv = $&worst_droop_mv"
 echo "cmp_offset_mv = $&cmp_offset_mv"
 echo "cmp_delay_ns = $&cmp_delay_ns"
 .endc

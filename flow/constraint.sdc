@@ -7,7 +7,7 @@ set_clock_uncertainty -hold 0.1 [get_clocks clk]
 # Ports get 20 ns of the period outside the block, for the kit buffers ahead
 # of the analog blocks and for the comparator's bridge into cmp.
 set inputs [get_ports {cmp rst_n}]
-set outputs [get_ports {code[*] strobe ramp_rst tune_en done}]
+set outputs [get_ports {code[*] strobe ramp_rst plate_rst hold tune_en done}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {clk cmp rst_n}]
 set_load 0.01 $outputs
 set_input_delay -clock clk -max 20 $inputs

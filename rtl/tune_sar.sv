@@ -1,4 +1,4 @@
-// Successive-approximation search of the filter's 5-bit capacitor code against the replica ramp.
+// Successive-approximation search of the filter's 5-bit capacitor code against the held replica ramp.
 
 `timescale 1ns / 1ps
 
@@ -9,6 +9,8 @@ module tune_sar (
     output logic [4:0] code,
     output logic       strobe,
     output logic       ramp_rst,
+    output logic       plate_rst,
+    output logic       hold,
     output logic       tune_en,
     output logic       done
 );
@@ -17,6 +19,15 @@ module tune_sar (
   localparam int STEP_CLOCKS = 16;
   localparam int STEPS = 5;
   localparam int LAST_TICK = WAIT_CLOCKS + STEPS * STEP_CLOCKS;
+
+  // STEP EDGES
+  localparam logic [3:0] OPEN = 4'd0;
+  localparam logic [3:0] PLATE_RELEASE = 4'd2;
+  localparam logic [3:0] RAMP_RELEASE = 4'd3;
+  localparam logic [3:0] RAMP_START = 4'd4;
+  localparam logic [3:0] RAMP_STOP = 4'd12;
+  localparam logic [3:0] STROBE_RISE = 4'd13;
+  localparam logic [3:0] READ = 4'd15;
 
   logic [7:0] tick;  // clock edges seen since reset
   logic [7:0] offset;
@@ -35,28 +46,37 @@ module tune_sar (
       code <= '0;
       strobe <= 1'b0;
       ramp_rst <= 1'b0;
+      plate_rst <= 1'b0;
+      hold <= 1'b0;
       tune_en <= 1'b0;
       done <= 1'b0;
     end else if (!done) begin
       tick <= tick + 8'd1;
 
       // SETTLING WAIT
-      // The ramp node is held in reset while the bias and ramp amplifier settle.
+      // The ramp node and the replica plates are held in reset, and the mirror
+      // current is steered away, while the bias and ramp amplifier settle.
       if (tick < 8'(WAIT_CLOCKS)) begin
         tune_en <= 1'b1;
         ramp_rst <= 1'b1;
+        plate_rst <= 1'b1;
+        hold <= 1'b1;
 
       // SEARCH STEPS
       end else if (tick < 8'(LAST_TICK)) begin
         case (cycle)
-          4'd0: begin
+          OPEN: begin
             code[bit_index] <= 1'b1;
             ramp_rst <= 1'b1;
+            plate_rst <= 1'b1;
+            strobe <= 1'b0;
           end
-          4'd4: ramp_rst <= 1'b0;
-          4'd12: strobe <= 1'b1;
-          4'd14: if (!cmp) code[bit_index] <= 1'b0;
-          4'd15: strobe <= 1'b0;
+          PLATE_RELEASE: plate_rst <= 1'b0;
+          RAMP_RELEASE: ramp_rst <= 1'b0;
+          RAMP_START: hold <= 1'b0;
+          RAMP_STOP: hold <= 1'b1;
+          STROBE_RISE: strobe <= 1'b1;
+          READ: if (!cmp) code[bit_index] <= 1'b0;
           default: ;
         endcase
 
@@ -65,6 +85,8 @@ module tune_sar (
         done <= 1'b1;
         tune_en <= 1'b0;
         ramp_rst <= 1'b0;
+        plate_rst <= 1'b0;
+        hold <= 1'b0;
         strobe <= 1'b0;
       end
     end

@@ -1,9 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
 from lpf.bench import flow
-from lpf.spice import SimulationError
+from lpf.spice import ROOT, SimulationError
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -85,3 +86,26 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SimulationError, match="SIGNOFF_DIR"):
         flow.folders()
+
+
+# CONSTRAINTS
+
+def ports(direction):
+    text = (ROOT / "rtl" / "tune_sar.sv").read_text()
+    return set(re.findall(rf"^\s*{direction}\s+logic\s+(?:\[\d+:\d+\]\s+)?(\w+)", text, re.MULTILINE))
+
+
+def constrained(name):
+    found = re.search(rf"^set {name} \[get_ports \{{([^}}]*)\}}\]$", flow.SDC.read_text(), re.MULTILINE)
+    assert found, f"no 'set {name}' in {flow.SDC}"
+    return {port.removesuffix("[*]") for port in found.group(1).split()}
+
+
+def test_rtl_ports_read():
+    assert ports("output") >= {"code", "strobe", "hold", "plate_rst", "done"}
+    assert ports("input") == {"clk", "rst_n", "cmp"}
+
+
+def test_every_port_has_a_delay():
+    assert constrained("outputs") == ports("output")
+    assert constrained("inputs") == ports("input") - {"clk"}

@@ -20,6 +20,10 @@ RESET_BENCH = BENCH_FOLDER / "reset_tb.sv"
 CASES = spice.ROOT / "tests" / "cases" / "logic" / "tune_sar.toml"
 COCOTB_SEED = 1
 LOW_CLOCKS = (1, 6)                       # rst_n low in an interrupted search
+OUTPUTS = ("code", "strobe", "ramp_rst", "plate_rst", "hold", "tune_en", "done")
+WAIT_CLOCKS = 64
+STEP_CLOCKS = 16
+STEPS = 5
 RESET_LINE = re.compile(r"^(reset checks|unknown outputs) = (\S+)$", re.MULTILINE)
 
 
@@ -45,6 +49,17 @@ class Interruption:
 
 
 @dataclass(frozen=True)
+class Pulse:
+    """A search of first with rst_n low for low_ns from phase_ns after edge reset_edge, then a search of second."""
+    label: str
+    first: Case
+    reset_edge: int
+    phase_ns: float
+    low_ns: float
+    second: Case
+
+
+@dataclass(frozen=True)
 class Recalibration:
     label: str
     first: Case
@@ -52,14 +67,36 @@ class Recalibration:
 
 
 @dataclass(frozen=True)
+class Edge:
+    """Output levels after the edge before and after the edge itself, at a cycle of each listed step or at one edge."""
+    label: str
+    case: Case
+    edges: tuple                          # edges counted from reset release
+    before: dict
+    after: dict
+
+
+@dataclass(frozen=True)
+class Read:
+    """A search of case with the comparator deciding decision_ns after each rising strobe."""
+    label: str
+    case: Case
+    decision_ns: float
+
+
+@dataclass(frozen=True)
 class Plan:
     calibrations: tuple
     interruptions: tuple
+    pulses: tuple
     recalibrations: tuple
+    edges: tuple
+    reads: tuple
 
     @property
     def tests(self):
-        return len(self.calibrations) + len(self.interruptions) + len(self.recalibrations)
+        return sum(len(group) for group in (self.calibrations, self.interruptions, self.pulses,
+                                            self.recalibrations, self.edges, self.reads))
 
 
 def threshold_cases(relative_step):
@@ -100,12 +137,54 @@ def load_plan(path=CASES):
                 second=generator.choice(cases),
             ))
 
+        pulses = []
+        for entry in table["pulse"]:
+            pulse = Pulse(str(entry["label"]), by_label[entry["first"]], int(entry["reset_edge"]),
+                          float(entry["phase_ns"]), float(entry["low_ns"]), by_label[entry["second"]])
+            if not 0 <= pulse.reset_edge < common.CALIBRATION_CLOCKS:
+                raise ValueError(f"{pulse.label} cuts the search after edge {pulse.reset_edge}")
+            if not 0 < pulse.phase_ns < common.CLOCK_NS or pulse.low_ns < 2:
+                raise ValueError(f"{pulse.label} has rst_n low {pulse.low_ns} ns from {pulse.phase_ns} ns")
+            pulses.append(pulse)
+
         recalibrations = [Recalibration(f"recalibration_{entry['first']}_then_{entry['second']}",
                                         by_label[entry["first"]], by_label[entry["second"]])
                           for entry in table["recalibration"]]
+        edges = [edge_case(entry, by_label) for entry in table["edge"]]
+        reads = [Read(f"read_{entry['label']}", by_label[entry["case"]], float(entry["decision_ns"]))
+                 for entry in table["read"]]
+        if any(not 0 < read.decision_ns < common.CLOCK_NS * STEP_CLOCKS for read in reads):
+            raise ValueError("a comparator decides outside its step")
+
+        labels = [group.label for group in interruptions + pulses + recalibrations + edges + reads]
+        if len(set(labels)) != len(labels):
+            raise ValueError("two tests share a label")
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise spice.SimulationError(f"cases in {path} can't be read: {error!r}") from None
-    return Plan(tuple(cases), tuple(interruptions), tuple(recalibrations))
+    return Plan(tuple(cases), tuple(interruptions), tuple(pulses), tuple(recalibrations), tuple(edges), tuple(reads))
+
+
+def edge_case(entry, by_label):
+    """An [[edge]] entry: a cycle of the listed steps (every step unless given) or one edge from reset release."""
+    if ("cycle" in entry) == ("edge" in entry):
+        raise ValueError(f"edge case {entry.get('label')} needs exactly one of cycle and edge")
+    if "cycle" in entry:
+        cycle = int(entry["cycle"])
+        steps = [int(step) for step in entry.get("steps", range(STEPS))]
+        if not 0 <= cycle < STEP_CLOCKS or not steps or any(not 0 <= step < STEPS for step in steps):
+            raise ValueError(f"edge case {entry['label']} has cycle {cycle} of steps {steps}")
+        edges = tuple(WAIT_CLOCKS + step * STEP_CLOCKS + cycle for step in steps)
+    else:
+        edges = (int(entry["edge"]),)
+        if not 0 <= edges[0] <= common.CALIBRATION_CLOCKS:
+            raise ValueError(f"edge case {entry['label']} is at edge {edges[0]}")
+    levels = []
+    for side in ("before", "after"):
+        wanted = {str(name): int(value) for name, value in entry[side].items()}
+        if not wanted or set(wanted) - set(OUTPUTS):
+            raise ValueError(f"edge case {entry['label']} names {sorted(wanted)} {side} the edge")
+        levels.append(wanted)
+    return Edge(f"edge_{entry['label']}", by_label[entry["case"]], edges, *levels)
 
 
 # RESULTS

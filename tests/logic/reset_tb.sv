@@ -19,6 +19,8 @@ module reset_harness #(
   logic [4:0] code;
   logic       strobe;
   logic       ramp_rst;
+  logic       plate_rst;
+  logic       hold;
   logic       tune_en;
   logic       done;
   logic       armed = 1'b0;
@@ -42,6 +44,8 @@ module reset_harness #(
     if ($isunknown(code)) report(where, "code");
     if ($isunknown(strobe)) report(where, "strobe");
     if ($isunknown(ramp_rst)) report(where, "ramp_rst");
+    if ($isunknown(plate_rst)) report(where, "plate_rst");
+    if ($isunknown(hold)) report(where, "hold");
     if ($isunknown(tune_en)) report(where, "tune_en");
     if ($isunknown(done)) report(where, "done");
   endtask

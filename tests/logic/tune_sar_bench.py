@@ -12,44 +12,62 @@ RECALIBRATION_PHASE_NS = 10.0
 RECALIBRATION_LOW_CLOCKS = 2
 TIMEOUT_US = 100
 MESSAGES = 12
-OUTPUTS = ("code", "strobe", "ramp_rst", "tune_en", "done")
-CLEARED = (0, 0, 0, 0, 0)
+OUTPUTS = logic.OUTPUTS
+CLEARED = (0,) * len(OUTPUTS)
 
 # SEQUENCE
 # Edges count from 0 at the first rising clock after rst_n rises, and the
 # cycles of a step from 0 at its opening edge. Outputs are compared half a
 # clock after each edge.
-WAIT_CLOCKS = 64
-STEP_CLOCKS = 16
-STEPS = 5
-RAMP_RELEASE = 4
-STROBE_RISE = 12
-READ = 14
-STROBE_FALL = 15
+WAIT_CLOCKS = logic.WAIT_CLOCKS
+STEP_CLOCKS = logic.STEP_CLOCKS
+STEPS = logic.STEPS
+PLATE_RELEASE = 2
+RAMP_RELEASE = 3
+HOLD_FALL = 4
+HOLD_RISE = 12
+STROBE_RISE = 13
+READ = 15
 DONE_EDGE = WAIT_CLOCKS + STEPS * STEP_CLOCKS
 FULL_SEARCH = DONE_EDGE + HOLD_CLOCKS
+WAITING = (0, 0, 1, 1, 1, 1, 0)
 
 
-def model_steps(case):
-    """Trial code of each step and the code held after each, by the model's comparator."""
+def model_steps(case, late=False, initial=0):
+    """Trial code of each step and the code held after each, by the model's comparator.
+
+    A late comparator decides after the read edge, so each read sees the
+    decision of the step before, and the first read sees the latch's initial
+    state.
+    """
     replica = model.ideal_replica(case.rc_ratio)
     trials, held = [], [0]
+    latch = initial
     for step in range(STEPS):
         trial = held[-1] | 1 << (STEPS - 1 - step)
+        decision = int(model.ramp_above(trial, replica, case.offset_v))
+        seen = latch if late else decision
+        latch = decision
         trials.append(trial)
-        held.append(trial if model.ramp_above(trial, replica, case.offset_v) else held[-1])
+        held.append(trial if seen else held[-1])
     return trials, held
 
 
 def expected_outputs(edge, trials, held):
-    """code, strobe, ramp_rst, tune_en and done after an edge."""
+    """Every output, in the order of OUTPUTS, after an edge."""
     if edge < WAIT_CLOCKS:
-        return (0, 0, 1, 1, 0)
+        return WAITING
     step, cycle = divmod(edge - WAIT_CLOCKS, STEP_CLOCKS)
     if step >= STEPS:
-        return (held[STEPS], 0, 0, 0, 1)
+        return (held[STEPS], 0, 0, 0, 0, 0, 1)
     code = trials[step] if cycle < READ else held[step + 1]
-    return (code, int(STROBE_RISE <= cycle < STROBE_FALL), int(cycle < RAMP_RELEASE), 1, 0)
+    return (code,
+            int(cycle >= STROBE_RISE),
+            int(cycle < RAMP_RELEASE),
+            int(cycle < PLATE_RELEASE),
+            int(not HOLD_FALL <= cycle < HOLD_RISE),
+            1,
+            0)
 
 
 def level(signal):
@@ -63,10 +81,13 @@ class Bench:
         self.errors = []
         self.replica = None
         self.offset_v = 0.0
+        self.decision_ns = DECISION_NS
+
+    def levels(self):
+        return tuple(level(getattr(self.dut, name)) for name in OUTPUTS)
 
     def expect(self, where, wanted):
-        for name, want in zip(OUTPUTS, wanted):
-            seen = level(getattr(self.dut, name))
+        for name, seen, want in zip(OUTPUTS, self.levels(), wanted):
             if seen != want:
                 self.errors.append(f"{where}: {name} = {seen}, expected {want}")
 
@@ -78,7 +99,7 @@ class Bench:
                 self.errors.append(f"code {code} at a rising strobe")
                 continue
             decision = model.ramp_above(code, self.replica, self.offset_v)
-            await Timer(DECISION_NS, unit="ns")
+            await Timer(self.decision_ns, unit="ns")
             self.dut.cmp.value = int(decision)
 
     async def power_up(self):
@@ -95,18 +116,27 @@ class Bench:
             await FallingEdge(self.dut.clk)
             self.expect(f"rst_n low, clock {clock}", CLEARED)
 
-    async def search(self, case, edges=FULL_SEARCH):
-        """Release rst_n at a falling clock and compare every output after each edge."""
+    async def search(self, case, edges=FULL_SEARCH, late=False):
+        """Release rst_n and compare every output half a clock after each edge.
+
+        Returns the levels 1 ns after the release and after each edge.
+        """
         self.replica = model.ideal_replica(case.rc_ratio)
         self.offset_v = case.offset_v
-        trials, held = model_steps(case)
+        trials, held = model_steps(case, late, level(self.dut.cmp))
         self.dut.rst_n.value = 1
+        await Timer(1, unit="ns")
+        self.expect(f"{case.label}, rst_n rose", CLEARED)
+        seen = [self.levels()]
         for edge in range(edges):
+            await RisingEdge(self.dut.clk)
             await FallingEdge(self.dut.clk)
             self.expect(f"{case.label}, edge {edge}", expected_outputs(edge, trials, held))
+            seen.append(self.levels())
+        return seen
 
     async def reset(self, phase_ns, low_clocks, where):
-        """rst_n falls phase_ns after the next rising clock and rises again at a falling clock."""
+        """rst_n falls phase_ns after the next rising clock and stays low for low_clocks falling clocks."""
         await RisingEdge(self.dut.clk)
         await Timer(phase_ns, unit="ns")
         self.dut.rst_n.value = 0
@@ -116,10 +146,19 @@ class Bench:
             await FallingEdge(self.dut.clk)
             self.expect(f"{where}, rst_n low, clock {clock}", CLEARED)
 
+    async def pulse(self, phase_ns, low_ns, where):
+        """rst_n falls phase_ns after the next rising clock and stays low for low_ns."""
+        await RisingEdge(self.dut.clk)
+        await Timer(phase_ns, unit="ns")
+        self.dut.rst_n.value = 0
+        await Timer(1, unit="ns")
+        self.expect(f"{where}, rst_n fell", CLEARED)
+        await Timer(low_ns - 1, unit="ns")
+        self.expect(f"{where}, rst_n about to rise", CLEARED)
+
     def check_code(self, case):
         code = level(self.dut.code)
-        replica = model.ideal_replica(case.rc_ratio)
-        wanted = model.calibrated_code(replica, case.offset_v)
+        wanted = model_steps(case)[1][-1]
         nearest = measure.nearest_code(model.ideal_cutoffs(case.rc_ratio))
         if code != wanted:
             self.errors.append(f"{case.label}: code {code}, the model's search gives {wanted}")
@@ -127,6 +166,16 @@ class Bench:
             self.errors.append(f"{case.label}: code {code}, more than 1 LSB from the nearest code {nearest}")
         if case.code is not None and code != case.code:
             self.errors.append(f"{case.label}: code {code}, its threshold sets {case.code}")
+
+    def check_edges(self, plan, seen):
+        for edge in plan.edges:
+            for side, index in (("before", edge), ("after", edge + 1)):
+                wanted = getattr(plan, side)
+                levels = dict(zip(OUTPUTS, seen[index]))
+                for name, want in wanted.items():
+                    if levels[name] != want:
+                        self.errors.append(f"{plan.label}, edge {edge}: {name} = {levels[name]} {side} it, "
+                                           f"expected {want}")
 
     def verdict(self):
         shown = "\n".join(self.errors[:MESSAGES])
@@ -164,6 +213,18 @@ for interruption in PLAN.interruptions:
 
     register(interruption.label, interrupted)
 
+for reset_pulse in PLAN.pulses:
+    async def pulsed(dut, plan=reset_pulse):
+        bench = Bench(dut)
+        await bench.power_up()
+        await bench.search(plan.first, plan.reset_edge)
+        await bench.pulse(plan.phase_ns, plan.low_ns, f"{plan.first.label} pulsed after edge {plan.reset_edge}")
+        await bench.search(plan.second)
+        bench.check_code(plan.second)
+        bench.verdict()
+
+    register(reset_pulse.label, pulsed)
+
 for recalibration_case in PLAN.recalibrations:
     async def recalibration(dut, plan=recalibration_case):
         bench = Bench(dut)
@@ -176,3 +237,26 @@ for recalibration_case in PLAN.recalibrations:
         bench.verdict()
 
     register(recalibration_case.label, recalibration)
+
+for edge_case in PLAN.edges:
+    async def sequence_edge(dut, plan=edge_case):
+        bench = Bench(dut)
+        await bench.power_up()
+        seen = await bench.search(plan.case)
+        bench.check_edges(plan, seen)
+        bench.verdict()
+
+    register(edge_case.label, sequence_edge)
+
+for read_case in PLAN.reads:
+    async def comparator_timing(dut, plan=read_case):
+        bench = Bench(dut)
+        bench.decision_ns = plan.decision_ns
+        await bench.power_up()
+        late = plan.decision_ns > (READ - STROBE_RISE) * common.CLOCK_NS
+        await bench.search(plan.case, late=late)
+        if not late:
+            bench.check_code(plan.case)
+        bench.verdict()
+
+    register(read_case.label, comparator_timing)

@@ -30,8 +30,14 @@ set devices {
   M17 pmos 24    6    2 ref_cascode  control      vdd          vdd
   M18 pmos 16    1    2 sense        cascode_bias ref_cascode  vdd
   M19 pmos 24    6    2 out_cascode  control      vdd          vdd
-  M20 pmos 16    1    2 ramp         cascode_bias out_cascode  vdd
+  M20 pmos 16    1    2 steer        cascode_bias out_cascode  vdd
   M21 nmos  8    0.13 2 ramp         rst          vss          vss
+  M22 pmos  1    0.13 1 integrate    hold         vdd          vdd
+  M23 nmos  0.5  0.13 1 integrate    hold         vss          vss
+  M24 pmos  1    0.13 1 dump         integrate    vdd          vdd
+  M25 nmos  0.5  0.13 1 dump         integrate    vss          vss
+  M26 nmos  0.5  0.13 1 steer        dump         vss          vss
+  M27 nmos  1    0.5  1 steer        integrate    ramp         vss
   DM  pmos 12    6    1 vdd          vdd          vdd          vdd
   DC  pmos  8    1    1 vdd          vdd          vdd          vdd
   DA  pmos  8    2    1 vdd          vdd          vdd          vdd
@@ -39,53 +45,69 @@ set devices {
 }
 set dummies {DM DC DA DL}
 
-# Rppd, w and l in um, cut into equal series segments as in the integrator.
+# Rppd, w and l in um: the unit segment of the zero in series with XC1, and
+# the reference RC's unit segments with its shorter one.
 set resistors {
-  R1 1 213.5 sense vss
+  R5 1 12   lead  control
+  R1 1 12   vref  net1
+  R2 1 12   net1  net2
+  R3 1 12   net2  net3
+  R4 1 9.35 net3  cref
 }
 set segment_max 12.0
 
-# XC1 side in um.
+# XC1 and XC2 sides in um.
 set control_side 75
+set cref_side 73
 
 # SPINES
-# Nets that join rows run on vertical Metal5 spines between XC1 and the rows,
-# and each row reaches them on Metal4 tracks. vdd and control sit next to
-# XC1, which joins them directly on Metal5 and TopMetal1. vss runs between
-# control and the sense node, and the reset and enable lines sit at the far
-# side.
-set spine_nets {vdd control vss sense vref tail ibias ref_branch sense_branch mirror
-  cascode_bias ref_cascode out_cascode ramp disable en rst}
+# Nets that join rows run on vertical Metal5 spines between the capacitors
+# and the rows, and each row reaches them on Metal4 tracks. vdd, lead and
+# cref sit next to the capacitors, which join them on Metal5 and TopMetal1,
+# two pitches apart for the TopVia1 pads. vss runs between control and the
+# sense node, and XC2 reaches it on Metal5 under the ends of the spines
+# before it. The reset and hold inputs sit at the far side, away from the
+# ramp.
+set spine_nets {vdd lead cref control vss sense vref tail ibias ref_branch sense_branch mirror
+  cascode_bias ref_cascode out_cascode ramp disable en rst hold}
+set port_nets {vref ibias en rst hold ramp sense cref vdd vss}
 set cap_x0 1.0
-set cell_top 140.0
+set cell_top 154.0
 set x [expr {$cap_x0 + $control_side + 1.2 + 1.8}]
 foreach net $spine_nets {
   set spine($net) $x
   set reach($net) {}
-  set x [expr {$x + ($net in {vdd control} ? 2.0 : 1.0)}]
+  set x [expr {$x + ($net in {vdd lead cref} ? 2.0 : 1.0)}]
 }
 set column_x0 [expr {$x + 2.0}]
 
 # ROWS
 # From the top: the output mirror M17 M19 M19 M17 under control, its
-# cascodes in the same order, the amplifier pair, then the bias and enable
-# devices with the amplifier's PMOS mirror, the NMOS loads with the reset
-# switch, and R1 at the bottom, away from the ramp output.
+# cascodes in the same order with the hold inverters, the hold switches and
+# the reset switch beside M20, so that the steered node and the switch
+# gates stay short, then the amplifier pair, the bias and enable devices
+# with the amplifier's PMOS mirror, the NMOS loads, and the resistors of
+# the zero and the reference RC at the bottom.
 set floorplan {
   mirror  {DM M17 M19 M19 M17 DM}                      {vdd ref_cascode out_cascode}
-  cascode {DC M18 M20 M20 M18 DC}                      {ref_cascode sense out_cascode ramp}
+  cascode {DC M18 M20 M20 M18 DC M22 M24 M23 M25 M26 M27 M21} {ref_cascode sense out_cascode steer ramp}
   pair    {DA M7 M8 M8 M7 DA}                          {tail ref_branch sense_branch}
   bias    {M4 M1 M3 M5 M6 M5 M16 M13 M14}              {control vdd disable diode_supply}
-  loads   {DL M9 M10 M11 M12 M15 DL M2 M21}            {ref_branch sense_branch mirror control}
-  rref    {R1}                                         {sense vss}
+  loads   {DL M9 M10 M11 M12 M15 DL M2}                {ref_branch sense_branch mirror control}
+  rc      {R5 R1 R2 R3 R4}                             {control lead vref cref}
 }
 
 source $layout_dir/rows.tcl
 
+# HOLD LINES
+# The inverter outputs join the switch gates within the cascode row.
+set integrate_box [jumper integrate]
+jumper dump
+
 # XC1
 # Beside its two spines, top edge level with the mirror row. The bottom plate
 # joins vdd on Metal5, and the top plate crosses the vdd spine on TopMetal1
-# to a TopVia1 on the control spine.
+# to a TopVia1 on the lead spine.
 set cap_y0 [expr {$cell_top - 1.0 - $control_side - 1.2}]
 lassign [place cap_cmim XC1 $cap_x0 $cap_y0 w $control_side l $control_side \
   wmax $control_side lmax $control_side] bx0 by0 bx1 by1
@@ -93,31 +115,54 @@ set bridge_y [expr {$by0 + 2.0}]
 rect metal5 [expr {$bx1 - 1.0}] $bridge_y [expr {$spine(vdd) + 0.2}] [expr {$bridge_y + 3.0}]
 lappend reach(vdd) [expr {$bridge_y + 0.3}]
 set strap_y [expr {$by1 - 4.0}]
-set cx $spine(control)
+set cx $spine(lead)
 rect metal6 [expr {$bx1 - 3.0}] [expr {$strap_y - 1.0}] [expr {$cx + 1.0}] [expr {$strap_y + 1.0}]
 rect metal5 [expr {$cx - 0.6}] [expr {$strap_y - 0.6}] [expr {$cx + 0.6}] [expr {$strap_y + 0.6}]
 rect via5 [expr {$cx - 0.5}] [expr {$strap_y - 0.5}] [expr {$cx + 0.5}] [expr {$strap_y + 0.5}]
-lappend reach(control) [expr {$strap_y - 0.3}]
+lappend reach(lead) [expr {$strap_y - 0.3}]
+
+# XC2
+# Under XC1, right edges aligned. The bottom plate joins vss on Metal5 below
+# the lowest row, and the top plate crosses the spines on TopMetal1 to a
+# TopVia1 on the cref spine.
+set cref_x0 [expr {$cap_x0 + $control_side - $cref_side}]
+lassign [place cap_cmim XC2 $cref_x0 1.0 w $cref_side l $cref_side \
+  wmax $cref_side lmax $cref_side] bx0 by0 bx1 by1
+set bridge_y [expr {$by0 + 1.0}]
+rect metal5 [expr {$bx1 - 1.0}] $bridge_y [expr {$spine(vss) + 0.2}] [expr {$bridge_y + 3.0}]
+lappend reach(vss) [expr {$bridge_y + 0.3}]
+set strap_y [expr {$by1 - 4.0}]
+set cx $spine(cref)
+rect metal6 [expr {$bx1 - 3.0}] [expr {$strap_y - 1.0}] [expr {$cx + 1.0}] [expr {$strap_y + 1.0}]
+rect metal5 [expr {$cx - 0.6}] [expr {$strap_y - 0.6}] [expr {$cx + 0.6}] [expr {$strap_y + 0.6}]
+rect via5 [expr {$cx - 0.5}] [expr {$strap_y - 0.5}] [expr {$cx + 0.5}] [expr {$strap_y + 0.5}]
+lappend reach(cref) [expr {$strap_y - 0.3}]
 
 # SPINES AND PORTS
-# Every spine rises to the top edge, where the ports sit.
+# Port spines rise to the top edge, where the ports sit; the others span
+# only the rows they join.
 foreach net $spine_nets {
   if {[llength $reach($net)] == 0} { error "net $net reaches no spine" }
   set sx $spine($net)
   set y0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
-  rect metal5 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $cell_top
+  if {$net in $port_nets} {
+    set y1 $cell_top
+  } else {
+    set y1 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+  }
+  rect metal5 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
 }
-foreach net {vref ibias en rst ramp vdd vss} {
+foreach net $port_nets {
   set sx $spine($net)
   pin $net metal5 [expr {$sx - 0.2}] [expr {$cell_top - 1.0}] [expr {$sx + 0.2}] $cell_top
 }
 
-# Loop nodes where the ramp bench opens and drives the loop.
-foreach net {sense control} {
-  set sx $spine($net)
-  set y0 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
-  tag $net metal5 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] [expr {$y0 + 0.6}]
-}
+# Nodes that the ramp bench drives or probes.
+set sx $spine(control)
+set y0 [expr {[tcl::mathfunc::min {*}$reach(control)] - 0.3}]
+tag control metal5 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] [expr {$y0 + 0.6}]
+lassign $integrate_box x0 y0 x1 y1
+tag integrate metal5 $x0 $y0 $x1 [expr {$y0 + 0.6}]
 
 # OUTPUT
 select top cell

@@ -4,7 +4,7 @@
 # Metal4 track at height y over the points xs, from the spine of its net if it
 # has one.
 proc track {net xs y} {
-  global spine reach
+  global spine reach tracks
   set x0 [tcl::mathfunc::min {*}$xs]
   set x1 [tcl::mathfunc::max {*}$xs]
   if {[info exists spine($net)]} {
@@ -15,6 +15,36 @@ proc track {net xs y} {
     lappend reach($net) $y
   }
   rect metal4 [expr {$x0 - 0.2}] [expr {$y - 0.15}] [expr {$x1 + 0.2}] [expr {$y + 0.15}]
+  lappend tracks($net) [list $x0 $x1 $y]
+}
+
+# Metal5 jumper joining every track of a net that has no spine: in the
+# middle of the span that all its tracks share, or where none is shared, at
+# the start of the rightmost one, with the others stretched to it. Returns the
+# jumper's box.
+proc jumper {net} {
+  global tracks
+  set starts {}
+  set stops {}
+  set ys {}
+  foreach span $tracks($net) {
+    lassign $span x0 x1 y
+    lappend starts $x0
+    lappend stops $x1
+    lappend ys $y
+  }
+  set x [tcl::mathfunc::max {*}$starts]
+  set shared [tcl::mathfunc::min {*}$stops]
+  if {$shared >= $x} { set x [expr {($x + $shared) / 2.0}] }
+  foreach span $tracks($net) {
+    lassign $span x0 x1 y
+    rect metal4 [expr {min($x0, $x - 0.1) - 0.2}] [expr {$y - 0.15}] [expr {max($x1, $x + 0.1) + 0.2}] [expr {$y + 0.15}]
+    rect via4 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+  }
+  set box [list [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+    [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]]
+  rect metal5 {*}$box
+  return $box
 }
 
 foreach {name type width length fingers drain gate source bulk} $devices {

@@ -4,8 +4,6 @@ K {}
 V {}
 S {}
 E {}
-N -400 -700 3220 -700 {lab=vdd}
-N -400 100 3220 100 {lab=vss}
 N -400 -300 -160 -300 {lab=en}
 N -160 -600 -160 0 {lab=en}
 N -160 -600 -140 -600 {lab=en}
@@ -71,8 +69,9 @@ N 440 -600 440 -540 {lab=mirror}
 N 1360 -600 1360 -540 {lab=mirror}
 N 1400 -570 1400 -30 {lab=control}
 N 1400 -450 2000 -450 {lab=control}
-N 2000 -470 2000 -450 {lab=control}
-N 2000 -530 2000 -700 {lab=vdd}
+N 2000 -480 2000 -450 {lab=control}
+N 2000 -560 2000 -540 {lab=lead}
+N 2000 -620 2000 -700 {lab=vdd}
 N 2300 -700 2300 -630 {lab=vdd}
 N 2300 -600 2320 -600 {lab=vdd}
 N 2320 -600 2320 -700 {lab=vdd}
@@ -88,8 +87,6 @@ N 2880 -600 2900 -600 {lab=vdd}
 N 2880 -600 2880 -700 {lab=vdd}
 N 2900 -570 2900 -480 {lab=ref_cascode}
 N 2900 -450 2860 -450 {lab=vdd}
-N 2900 -420 2900 -280 {lab=sense}
-N 2900 -220 2900 100 {lab=vss}
 N 3200 -700 3200 -630 {lab=vdd}
 N 3200 -600 3220 -600 {lab=vdd}
 N 3220 -600 3220 -700 {lab=vdd}
@@ -97,18 +94,66 @@ N 3200 -570 3200 -480 {lab=out_cascode}
 N 3200 -450 3240 -450 {lab=vdd}
 N 2940 -600 3160 -600 {lab=control}
 N 2940 -450 3160 -450 {lab=cascode_bias}
-N 3200 -420 3200 -30 {lab=ramp}
-N 3200 -300 3500 -300 {lab=ramp}
-N 3200 30 3200 100 {lab=vss}
-N 3200 0 3220 0 {lab=vss}
-N 3220 0 3220 100 {lab=vss}
+N -400 -700 3820 -700 {lab=vdd}
+N -400 100 3820 100 {lab=vss}
+N 2900 -420 2900 -300 {lab=sense}
+N 3200 -420 3200 -330 {lab=steer}
+N 3200 -380 3500 -380 {lab=steer}
+N 3200 -270 3200 100 {lab=vss}
+N 3200 -300 3220 -300 {lab=vss}
+N 3220 -300 3220 100 {lab=vss}
+N 3500 -380 3500 -330 {lab=steer}
+N 3500 -300 3520 -300 {lab=vss}
+N 3520 -300 3520 100 {lab=vss}
+N 3500 -270 3500 -30 {lab=ramp}
+N 3500 30 3500 100 {lab=vss}
+N 3500 0 3520 0 {lab=vss}
+N 3500 -150 3800 -150 {lab=ramp}
+N 2500 -360 2500 -390 {lab=vdd}
+N 2500 -330 2520 -330 {lab=vdd}
+N 2520 -330 2520 -390 {lab=vdd}
+N 2500 -390 2520 -390 {lab=vdd}
+N 2500 -300 2500 -220 {lab=integrate}
+N 2500 -160 2500 -130 {lab=vss}
+N 2500 -190 2520 -190 {lab=vss}
+N 2520 -190 2520 -130 {lab=vss}
+N 2500 -130 2520 -130 {lab=vss}
+N 2460 -330 2440 -330 {lab=hold}
+N 2440 -330 2440 -190 {lab=hold}
+N 2440 -190 2460 -190 {lab=hold}
+N 2400 -260 2440 -260 {lab=hold}
+N 2500 -260 2640 -260 {lab=integrate}
+N 2720 -360 2720 -390 {lab=vdd}
+N 2720 -330 2740 -330 {lab=vdd}
+N 2740 -330 2740 -390 {lab=vdd}
+N 2720 -390 2740 -390 {lab=vdd}
+N 2720 -300 2720 -220 {lab=dump}
+N 2720 -160 2720 -130 {lab=vss}
+N 2720 -190 2740 -190 {lab=vss}
+N 2740 -190 2740 -130 {lab=vss}
+N 2720 -130 2740 -130 {lab=vss}
+N 2680 -330 2660 -330 {lab=integrate}
+N 2660 -330 2660 -190 {lab=integrate}
+N 2660 -190 2680 -190 {lab=integrate}
+N 2640 -260 2660 -260 {lab=integrate}
+N 2720 -260 2820 -260 {lab=dump}
+N 100 -470 100 -450 {lab=vref}
+N 100 -390 100 -370 {lab=#net1}
+N 100 -310 100 -290 {lab=#net2}
+N 100 -230 100 -210 {lab=#net3}
+N 100 -150 100 -130 {lab=cref}
+N 100 -70 100 100 {lab=vss}
+N 100 -140 240 -140 {lab=cref}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=vref}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -220 0 0 {name=p4 lab=rst}
-C {opin.sym} 3500 -300 0 0 {name=p5 lab=ramp}
-C {iopin.sym} -400 -700 0 1 {name=p6 lab=vdd}
-C {iopin.sym} -400 100 0 1 {name=p7 lab=vss}
+C {ipin.sym} -400 -180 0 0 {name=p5 lab=hold}
+C {opin.sym} 3800 -150 0 0 {name=p6 lab=ramp}
+C {iopin.sym} 2900 -300 1 0 {name=p7 lab=sense}
+C {opin.sym} 240 -140 0 0 {name=p8 lab=cref}
+C {iopin.sym} -400 -700 0 1 {name=p9 lab=vdd}
+C {iopin.sym} -400 100 0 1 {name=p10 lab=vss}
 T {ENABLE} -200 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -600 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -100 -300 0 1 {name=l3 sig_type=std_logic lab=disable}
@@ -155,8 +200,11 @@ T {M17 current density, so mirror sits near control} 315 -578 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -600 0 0 {name=M14 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1850 -450 0 1 {name=l55 sig_type=std_logic lab=control}
 T {matches M13} 1480 -615 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -500 2 1 {name=C1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
-T {dominant pole, 57 deg at fast} 2100 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -590 2 1 {name=C1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2000 -510 0 0 {name=R5 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -550 0 0 {name=l101 sig_type=std_logic lab=lead}
+T {dominant pole} 2040 -605 0 0 0.2 0.2 {}
+T {one unit segment (3.15 kOhm) puts a zero near 6 MHz, for 62 deg and 11.6 dB at fast, extracted} 2040 -525 0 0 0.2 0.2 {}
 T {Gate on sense_branch, which conducts while sense is low, so the cascodes are on from enable.} 2400 45 0 0 0.2 0.2 {}
 T {CASCODED MIRROR} 2300 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 0 0 0 {name=M15 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -173,16 +221,44 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2920 -450 0 1 {name=M18 l=1u w=16u ng=2 m=1 model
 C {lab_pin.sym} 2960 -450 0 1 {name=l71 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 2860 -450 0 0 {name=l74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2900 -350 0 1 {name=l73 sig_type=std_logic lab=sense}
-T {low overdrive for ramp swing to 0.6 V} 2790 -475 0 1 0.2 0.2 {}
+T {low overdrive, so the ramp swings past 0.5 V} 2790 -475 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -600 0 0 {name=M19 l=6u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3200 -525 0 1 {name=l77 sig_type=std_logic lab=out_cascode}
 T {matches M17} 3300 -615 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -450 0 0 {name=M20 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3240 -450 0 1 {name=l82 sig_type=std_logic lab=vdd}
 T {matches M18} 3300 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2900 -250 0 0 {name=R1 w=1e-6 l=213.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rref, gain trim of the loop, set with the replica offset for the nearest code at every corner} 2880 -265 0 1 0.2 0.2 {}
-T {RESET} 3100 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 0 0 0 {name=M21 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3160 0 0 0 {name=l85 sig_type=std_logic lab=rst}
-T {92 ohm at slow_cold} 3300 -15 0 0 0.2 0.2 {}
+T {Rref lies outside, from sense to vss} 2920 -290 0 0 0.2 0.2 {}
+T {HOLD} 2400 -480 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 -260 0 0 {name=l90 sig_type=std_logic lab=hold}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -330 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -190 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2500 -390 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2500 -130 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2640 -260 0 1 {name=l93 sig_type=std_logic lab=integrate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -330 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -190 0 0 {name=M25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -390 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 -130 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -260 0 1 {name=l96 sig_type=std_logic lab=dump}
+T {integrate falls one inverter before dump rises, so the ramp side opens first} 2400 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -300 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3160 -300 0 0 {name=l97 sig_type=std_logic lab=dump}
+T {dumps to vss while held. The ramp starts at 0 V, so steer does not jump.} 3240 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3350 -380 0 1 {name=l98 sig_type=std_logic lab=steer}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -300 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3460 -300 0 0 {name=l99 sig_type=std_logic lab=integrate}
+T {a quarter of the channel charge of 2/1 um, and passes the ramp current up to 0.52 V at slow_cold} 3560 -315 0 0 0.2 0.2 {}
+T {RESET} 3400 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 0 0 0 {name=M21 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3460 0 0 0 {name=l85 sig_type=std_logic lab=rst}
+T {92 ohm at slow_cold} 3560 -15 0 0 0.2 0.2 {}
+T {REFERENCE RC} 0 -540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 -470 0 0 {name=l100 sig_type=std_logic lab=vref}
+C {sg13g2_pr/rppd.sym} 100 -420 0 0 {name=R1 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -340 0 0 {name=R2 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -260 0 0 {name=R3 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -180 0 0 {name=R4 w=1e-6 l=9.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ladder unit segments and one shorter, 12.0 kOhm at typical} 130 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C2 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
+T {8.0 pF like the ramp node, 96 ns with R1 to R4} 130 -115 0 0 0.2 0.2 {}

@@ -53,6 +53,14 @@ $(BUILD)/layout/%.spice: $(BUILD)/xschem/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
+# LVS schematic of the ladder array: its netlist, written by lpf/ladder.py,
+# which the layout script also reads for its segments' lengths.
+$(BUILD)/layout/ladder.spice: spice/ladder.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+$(BUILD)/layout/ladder.gds: spice/ladder.spice
+
 # LVS schematic of the integrator: it with the leaf cells it instantiates.
 $(BUILD)/layout/integrator.spice: spice/integrator.spice $(BUILD)/xschem/ota.spice $(BUILD)/xschem/bank.spice
 	@mkdir -p $(@D)

@@ -1,40 +1,43 @@
 Replica bank: ramp-node capacitance at every code
 
 * CODES
-* Ports: top b0 b1 b2 b3 b4 vss.
+* Ports: top b0 b1 b2 b3 b4 prst vss. The plate reset is low, as while the ramp runs.
 Vhigh high 0 {vdd}
-Xcode0 top0 0 0 0 0 0 0 replica_bank
-Xcode1 top1 high 0 0 0 0 0 replica_bank
-Xcode2 top2 0 high 0 0 0 0 replica_bank
-Xcode3 top3 high high 0 0 0 0 replica_bank
-Xcode4 top4 0 0 high 0 0 0 replica_bank
-Xcode5 top5 high 0 high 0 0 0 replica_bank
-Xcode6 top6 0 high high 0 0 0 replica_bank
-Xcode7 top7 high high high 0 0 0 replica_bank
-Xcode8 top8 0 0 0 high 0 0 replica_bank
-Xcode9 top9 high 0 0 high 0 0 replica_bank
-Xcode10 top10 0 high 0 high 0 0 replica_bank
-Xcode11 top11 high high 0 high 0 0 replica_bank
-Xcode12 top12 0 0 high high 0 0 replica_bank
-Xcode13 top13 high 0 high high 0 0 replica_bank
-Xcode14 top14 0 high high high 0 0 replica_bank
-Xcode15 top15 high high high high 0 0 replica_bank
-Xcode16 top16 0 0 0 0 high 0 replica_bank
-Xcode17 top17 high 0 0 0 high 0 replica_bank
-Xcode18 top18 0 high 0 0 high 0 replica_bank
-Xcode19 top19 high high 0 0 high 0 replica_bank
-Xcode20 top20 0 0 high 0 high 0 replica_bank
-Xcode21 top21 high 0 high 0 high 0 replica_bank
-Xcode22 top22 0 high high 0 high 0 replica_bank
-Xcode23 top23 high high high 0 high 0 replica_bank
-Xcode24 top24 0 0 0 high high 0 replica_bank
-Xcode25 top25 high 0 0 high high 0 replica_bank
-Xcode26 top26 0 high 0 high high 0 replica_bank
-Xcode27 top27 high high 0 high high 0 replica_bank
-Xcode28 top28 0 0 high high high 0 replica_bank
-Xcode29 top29 high 0 high high high 0 replica_bank
-Xcode30 top30 0 high high high high 0 replica_bank
-Xcode31 top31 high high high high high 0 replica_bank
+Xcode0 top0 0 0 0 0 0 0 0 replica_bank
+Xcode1 top1 high 0 0 0 0 0 0 replica_bank
+Xcode2 top2 0 high 0 0 0 0 0 replica_bank
+Xcode3 top3 high high 0 0 0 0 0 replica_bank
+Xcode4 top4 0 0 high 0 0 0 0 replica_bank
+Xcode5 top5 high 0 high 0 0 0 0 replica_bank
+Xcode6 top6 0 high high 0 0 0 0 replica_bank
+Xcode7 top7 high high high 0 0 0 0 replica_bank
+Xcode8 top8 0 0 0 high 0 0 0 replica_bank
+Xcode9 top9 high 0 0 high 0 0 0 replica_bank
+Xcode10 top10 0 high 0 high 0 0 0 replica_bank
+Xcode11 top11 high high 0 high 0 0 0 replica_bank
+Xcode12 top12 0 0 high high 0 0 0 replica_bank
+Xcode13 top13 high 0 high high 0 0 0 replica_bank
+Xcode14 top14 0 high high high 0 0 0 replica_bank
+Xcode15 top15 high high high high 0 0 0 replica_bank
+Xcode16 top16 0 0 0 0 high 0 0 replica_bank
+Xcode17 top17 high 0 0 0 high 0 0 replica_bank
+Xcode18 top18 0 high 0 0 high 0 0 replica_bank
+Xcode19 top19 high high 0 0 high 0 0 replica_bank
+Xcode20 top20 0 0 high 0 high 0 0 replica_bank
+Xcode21 top21 high 0 high 0 high 0 0 replica_bank
+Xcode22 top22 0 high high 0 high 0 0 replica_bank
+Xcode23 top23 high high high 0 high 0 0 replica_bank
+Xcode24 top24 0 0 0 high high 0 0 replica_bank
+Xcode25 top25 high 0 0 high high 0 0 replica_bank
+Xcode26 top26 0 high 0 high high 0 0 replica_bank
+Xcode27 top27 high high 0 high high 0 0 replica_bank
+Xcode28 top28 0 0 high high high 0 0 replica_bank
+Xcode29 top29 high 0 high high high 0 0 replica_bank
+Xcode30 top30 0 high high high high 0 0 replica_bank
+Xcode31 top31 high high high high high 0 0 replica_bank
+
+* BARE UNIT
+Xunit unit 0 cap_cmim w=12.86u l=12.86u m=1
 
 * RAMP NODE
 * Each top is held at 0.175 V, half of vref, with a 1 V AC drive.
@@ -70,6 +73,7 @@ Vtop28 top28 0 dc 0.175 ac 1
 Vtop29 top29 0 dc 0.175 ac 1
 Vtop30 top30 0 dc 0.175 ac 1
 Vtop31 top31 0 dc 0.175 ac 1
+Vunit unit 0 dc 0.175 ac 1
 
 .control
 set num_threads=1
@@ -109,10 +113,10 @@ let c28 = -imag(i(vtop28)) / omega
 let c29 = -imag(i(vtop29)) / omega
 let c30 = -imag(i(vtop30)) / omega
 let c31 = -imag(i(vtop31)) / omega
+let unit = -imag(i(vunit)) / omega
 let lsb = (c31 - c0) / 31
 
 * STEP BETWEEN NEIGHBOURING CODES
-* An off unit's floating plate couples to its neighbours, so steps are not binary sums.
 let dnl = 0
 let dnl = max(dnl, abs((c1 - c0) / lsb - 1))
 let dnl = max(dnl, abs((c2 - c1) / lsb - 1))
@@ -146,19 +150,35 @@ let dnl = max(dnl, abs((c29 - c28) / lsb - 1))
 let dnl = max(dnl, abs((c30 - c29) / lsb - 1))
 let dnl = max(dnl, abs((c31 - c30) / lsb - 1))
 
+* FIXED PART IN BARE UNITS
+* The ramp node at code c holds c switched units and the fixed part, so what
+* is left after c bare units is the fixed part with every non-MIM load.
+let fixed_units_0 = c0 / unit
+let fixed_units_9 = c9 / unit - 9
+let fixed_units_16 = c16 / unit - 16
+let fixed_units_24 = c24 / unit - 24
+let fixed_units_31 = c31 / unit - 31
+
 let c0_pf = c0 * 1e12
 let c31_pf = c31 * 1e12
+let unit_ff = unit * 1e15
 let lsb_ff = lsb * 1e15
 let units_16 = c16 / lsb
 let bit4_step_lsb = (c16 - c15) / lsb
 let bit3_step_lsb = (c8 - c7) / lsb
 echo "c0_pf = $&c0_pf"
 echo "c31_pf = $&c31_pf"
+echo "unit_ff = $&unit_ff"
 echo "lsb_ff = $&lsb_ff"
 echo "units_16 = $&units_16"
 echo "bit4_step_lsb = $&bit4_step_lsb"
 echo "bit3_step_lsb = $&bit3_step_lsb"
 echo "dnl_lsb = $&dnl"
+echo "fixed_units_0 = $&fixed_units_0"
+echo "fixed_units_9 = $&fixed_units_9"
+echo "fixed_units_16 = $&fixed_units_16"
+echo "fixed_units_24 = $&fixed_units_24"
+echo "fixed_units_31 = $&fixed_units_31"
 .endc
 
 .end

@@ -18,7 +18,7 @@ Xsink_ratio ibias_ratio bench_gate 0 0 sg13_lv_nmos w=16u l=8u ng=1 m=1
 Xsink_switch ibias_switch bench_gate 0 0 sg13_lv_nmos w=16u l=8u ng=1 m=1
 
 * RREF
-* Drawn in the ladder array: 19 unit segments (w = 1 um, l = 12 um) and one of 5.43 um,
+* Drawn in the ladder array: 19 unit segments (w = 1 um, l = 12 um) and one of 6.895 um,
 * 61.73 kOhm at typical with 260 ohm/sq and 35 ohm a contact head. The wire from the
 * array to the sense port is estimated at 100 fF.
 .subckt rref_chain top
@@ -41,7 +41,7 @@ Xs15 n15 n16 0 rppd w=1u l=12u m=1 b=0
 Xs16 n16 n17 0 rppd w=1u l=12u m=1 b=0
 Xs17 n17 n18 0 rppd w=1u l=12u m=1 b=0
 Xs18 n18 n19 0 rppd w=1u l=12u m=1 b=0
-Xs19 n19 0 0 rppd w=1u l=5.43u m=1 b=0
+Xs19 n19 0 0 rppd w=1u l=6.895u m=1 b=0
 cw_sense top 0 100f
 .ends rref_chain
 
@@ -74,12 +74,13 @@ Cbreak sense_open 0 1
 Iinject_closed vdd xclosed.control dc 0 ac 1
 Iinject_open vdd xopen.control dc 0 ac 1
 
-* MIRROR RATIO AND RAMP NODE CAPACITANCE
+* MIRROR RATIO, RAMP NODE CAPACITANCE AND REFERENCE RC
 * Rref's current is read on a 0 V source at the sense port.
 Vout_ratio out_ratio 0 dc 0.35 ac 0
 Xratio vref ibias_ratio enable_static reset_static hold_low out_ratio sense_ratio cref_ratio vdd 0 ramp
 Vmeter sense_ratio meter 0
 Xrref_ratio meter rref_chain
+Xtwin_ratio cref_ratio 0 cap_cmim w=73u l=73u m=1 ; 8.0 pF in place of the twin replica bank
 
 * RESET SWITCH
 Vreset_switch reset_switch 0 {vdd}

@@ -56,28 +56,26 @@ set resistors {
 }
 set segment_max 12.0
 
-# XC1 and XC2 sides in um.
+# XC1 side in um.
 set control_side 75
-set cref_side 73
 
 # SPINES
-# Nets that join rows run on vertical Metal5 spines between the capacitors
-# and the rows, and each row reaches them on Metal4 tracks. vdd, lead and
-# cref sit next to the capacitors, which join them on Metal5 and TopMetal1,
-# two pitches apart for the TopVia1 pads. vss runs between control and the
-# sense node, and XC2 reaches it on Metal5 under the ends of the spines
-# before it. The reset and hold inputs sit at the far side, away from the
-# ramp.
-set spine_nets {vdd lead cref control vss sense vref tail ibias ref_branch sense_branch mirror
+# Nets that join rows run on vertical Metal5 spines between the capacitor
+# and the rows, and each row reaches them on Metal4 tracks. vdd and lead sit
+# next to the capacitor, which joins them on Metal5 and TopMetal1, two
+# pitches apart for the TopVia1 pad. cref sits beside vref, at the far end of
+# the same resistors. The reset and hold inputs sit at the far side, away
+# from the ramp.
+set spine_nets {vdd lead control vss sense vref cref tail ibias ref_branch sense_branch mirror
   cascode_bias ref_cascode out_cascode ramp disable en rst hold}
 set port_nets {vref ibias en rst hold ramp sense cref vdd vss}
 set cap_x0 1.0
-set cell_top 154.0
+set cell_top 123.0
 set x [expr {$cap_x0 + $control_side + 1.2 + 1.8}]
 foreach net $spine_nets {
   set spine($net) $x
   set reach($net) {}
-  set x [expr {$x + ($net in {vdd lead cref} ? 2.0 : 1.0)}]
+  set x [expr {$x + ($net in {vdd lead} ? 2.0 : 1.0)}]
 }
 set column_x0 [expr {$x + 2.0}]
 
@@ -120,23 +118,6 @@ rect metal6 [expr {$bx1 - 3.0}] [expr {$strap_y - 1.0}] [expr {$cx + 1.0}] [expr
 rect metal5 [expr {$cx - 0.6}] [expr {$strap_y - 0.6}] [expr {$cx + 0.6}] [expr {$strap_y + 0.6}]
 rect via5 [expr {$cx - 0.5}] [expr {$strap_y - 0.5}] [expr {$cx + 0.5}] [expr {$strap_y + 0.5}]
 lappend reach(lead) [expr {$strap_y - 0.3}]
-
-# XC2
-# Under XC1, right edges aligned. The bottom plate joins vss on Metal5 below
-# the lowest row, and the top plate crosses the spines on TopMetal1 to a
-# TopVia1 on the cref spine.
-set cref_x0 [expr {$cap_x0 + $control_side - $cref_side}]
-lassign [place cap_cmim XC2 $cref_x0 1.0 w $cref_side l $cref_side \
-  wmax $cref_side lmax $cref_side] bx0 by0 bx1 by1
-set bridge_y [expr {$by0 + 1.0}]
-rect metal5 [expr {$bx1 - 1.0}] $bridge_y [expr {$spine(vss) + 0.2}] [expr {$bridge_y + 3.0}]
-lappend reach(vss) [expr {$bridge_y + 0.3}]
-set strap_y [expr {$by1 - 4.0}]
-set cx $spine(cref)
-rect metal6 [expr {$bx1 - 3.0}] [expr {$strap_y - 1.0}] [expr {$cx + 1.0}] [expr {$strap_y + 1.0}]
-rect metal5 [expr {$cx - 0.6}] [expr {$strap_y - 0.6}] [expr {$cx + 0.6}] [expr {$strap_y + 0.6}]
-rect via5 [expr {$cx - 0.5}] [expr {$strap_y - 0.5}] [expr {$cx + 0.5}] [expr {$strap_y + 0.5}]
-lappend reach(cref) [expr {$strap_y - 0.3}]
 
 # SPINES AND PORTS
 # Port spines rise to the top edge, where the ports sit; the others span

@@ -166,6 +166,45 @@ def nearest_code(cutoff_by_code, target_hz=1.0e6):
     return min(sorted(cutoff_by_code), key=lambda code: abs(cutoff_by_code[code] - target_hz))
 
 
+def exact_code(cutoff_by_code, target_hz=1.0e6):
+    """Fractional code where the cutoff meets the target, linear in the cutoff between the two codes around it.
+
+    Half a code above it lies the point where the nearest code changes.
+    """
+    codes = sorted(cutoff_by_code)
+    for low, high in zip(codes, codes[1:]):
+        f_low, f_high = cutoff_by_code[low], cutoff_by_code[high]
+        if not (np.isfinite(f_low) and np.isfinite(f_high)):
+            raise MeasureError(f"cutoff of code {low} or {high} is not a number")
+        if high == low + 1 and f_low >= target_hz > f_high:
+            return low + (f_low - target_hz) / (f_low - f_high)
+    raise MeasureError(f"no two neighbouring codes bracket {target_hz} Hz")
+
+
+def replica_crossing(first, second, reference_v):
+    """Fractional code at which the held ramp would equal the reference, from two trials (code, held volts).
+
+    The held voltage goes as 1 / (fixed + code) for one charge, so its inverse
+    is straight in the code and two trials place the crossing without the
+    fixed part.
+    """
+    (code_a, held_a), (code_b, held_b) = first, second
+    values = (held_a, held_b, reference_v)
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"held ramps {held_a}, {held_b} V against {reference_v} V place no crossing")
+    if code_a == code_b or held_a == held_b:
+        raise MeasureError(f"trials {code_a} and {code_b} at {held_a} and {held_b} V place no crossing")
+    slope = (1 / held_b - 1 / held_a) / (code_b - code_a)
+    if slope <= 0:
+        raise MeasureError(f"held ramp does not fall from code {code_a} to {code_b}")
+    return code_a + (1 / reference_v - 1 / held_a) / slope
+
+
+def last_trials(code):
+    """Trial codes of the search's last two steps for a final code."""
+    return (code & ~3) | 2, code | 1
+
+
 def code_from_levels(levels, threshold):
     """Binary code from bit voltages, LSB first."""
     code = 0

@@ -9,7 +9,7 @@ from lpf import ladder, measure
 
 # TUNING LOOP
 CLOCK_HZ = 16e6
-WINDOW_S = 8 / CLOCK_HZ                   # ramp release at edge 4, latch at edge 12
+WINDOW_S = 8 / CLOCK_HZ                   # hold low from edge 4 to edge 12
 VREF = 0.35
 BITS = 5
 CODES = range(2 ** BITS)
@@ -65,7 +65,12 @@ class Integrator:
 
 @dataclass(frozen=True)
 class Replica:
-    """Time from ramp release until the ramp crosses vref, for each code."""
+    """Equivalent ramp time of each code: the window scaled by the reference over the held ramp.
+
+    It is the time a straight ramp through the held voltage would take to reach
+    the comparator's reference, so the window over it is the held ramp in units
+    of the reference.
+    """
     ramp_s: tuple
 
     def __post_init__(self):
@@ -91,11 +96,7 @@ class Blocks:
 # CALIBRATION
 
 def ramp_above(code, replica, offset_v=0.0):
-    """Comparator decision at the strobe.
-
-    The ramp rises straight from zero and crosses vref at t_code, so at the
-    latch it stands at VREF * WINDOW_S / t_code, against vref plus the offset.
-    """
+    """Comparator decision on the held ramp, which stands at VREF * WINDOW_S / t_code, against vref plus the offset."""
     return VREF * WINDOW_S / replica.ramp_s[code] > VREF + offset_v
 
 

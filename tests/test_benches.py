@@ -133,7 +133,11 @@ def test_tuned_figures_agree_with_the_whole_family(monkeypatch):
     freq, gain = lowpass_of(1.6e6 / (1 + inside / 16))
     level = {hz: 10 ** (measure.gain_at(freq, gain, hz) / 20) for hz in (0.5e6, 1e6)}
     output = sum(amplitude * np.sin(2 * np.pi * hz * time) for hz, amplitude in level.items())
+    # The filter's exact code is 9.6, so the loop rounds right with its crossing at 10.1;
+    # the held ramps of the last trials, 10 and 9, place it at 10.3.
+    held = [0.35 * (17.7 + 10.3) / (17.7 + code) for code in (10, 9)]
     calibration = common.Calibration(code=9, done=True, idd_off_ma=1.0, first_strobe_s=0.0,
+                                     held_v=(0.1, 0.2, 0.3, *held), reference_v=(0.35,) * 5,
                                      output=(time, output), window_s=(2e-6, 8e-6))
     figures = common.tuned_figures(None, 1.2, calibration, 1e6, 0.5e6)
 
@@ -144,4 +148,7 @@ def test_tuned_figures_agree_with_the_whole_family(monkeypatch):
     assert figures["f3db_mhz"] == pytest.approx(whole / 1e6, rel=1e-9)
     assert figures["tone_code"] == pytest.approx(tone_code, abs=1e-9)
     assert figures["ideal_code"] == measure.nearest_code(measured)
+    assert measure.exact_code(measured) == pytest.approx(9.6, abs=0.02)
+    assert figures["loop_shift_lsb"] == pytest.approx(10.3 - measure.exact_code(measured) - 0.5, abs=1e-9)
+    assert figures["loop_error_lsb"] == pytest.approx(abs(figures["loop_shift_lsb"]), abs=1e-12)
     assert len(set(swept)) < 20

@@ -225,6 +225,46 @@ def test_worst_shift_without_values_fails():
         measure.worst_shift(16, [])
 
 
+def test_exact_code_interpolates_between_neighbours():
+    assert measure.exact_code({14: 1.05e6, 15: 1.01e6, 16: 0.97e6}) == pytest.approx(15.25)
+    assert measure.exact_code({16: 0.97e6, 15: 1.01e6, 14: 1.05e6}) == pytest.approx(15.25)
+    assert measure.exact_code({9: 1.004e6, 10: 0.974e6}) == pytest.approx(9 + 4 / 30)
+
+
+def test_exact_code_needs_a_bracket_of_neighbours():
+    with pytest.raises(measure.MeasureError):
+        measure.exact_code({14: 1.05e6, 15: 1.02e6})
+    with pytest.raises(measure.MeasureError):
+        measure.exact_code({14: 1.05e6, 16: 0.95e6})
+    with pytest.raises(measure.MeasureError):
+        measure.exact_code({14: 1.05e6, 15: float("nan")})
+
+
+def test_replica_crossing_from_two_trials():
+    def held(code):                        # 17.7 fixed units, crossing at code 15.3
+        return 0.35 * (17.7 + 15.3) / (17.7 + code)
+
+    assert measure.replica_crossing((14, held(14)), (15, held(15)), 0.35) == pytest.approx(15.3)
+    assert measure.replica_crossing((17, held(17)), (14, held(14)), 0.35) == pytest.approx(15.3)
+    assert measure.replica_crossing((9, held(9)), (10, held(10)), 0.35 * 33 / 27.7) == pytest.approx(10, abs=1e-9)
+
+
+def test_replica_crossing_refuses_what_places_none():
+    with pytest.raises(measure.MeasureError):
+        measure.replica_crossing((9, float("nan")), (10, 0.3), 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.replica_crossing((9, 0.3), (9, 0.31), 0.35)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.replica_crossing((9, 0.30), (10, 0.31), 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.replica_crossing((9, 0.3), (10, 0.29), 0.0)
+
+
+@pytest.mark.parametrize("code, trials", [(16, (18, 17)), (15, (14, 15)), (0, (2, 1)), (31, (30, 31)), (9, (10, 9))])
+def test_last_trials_of_a_search(code, trials):
+    assert measure.last_trials(code) == trials
+
+
 def test_code_from_levels_is_lsb_first():
     assert measure.code_from_levels([1.2, 0.0, 0.0, 0.0, 1.2], 0.6) == 17
     assert measure.code_from_levels([0.0, 1.2, 1.2, 1.2, 0.0], 0.6) == 14

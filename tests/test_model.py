@@ -137,12 +137,19 @@ def test_inverted_slot_fails():
         model_bench.slot_integrator(freq, response, 1.9, "test")
 
 
-def test_slot_fixture_cuts_the_loss_loop():
-    lines = model_bench.slot_fixture(0)
-    assert any(line.startswith("xrin1p_in1 s1_dp s1_gp 0 rppd") for line in lines)
-    assert any(line.startswith("xr11p_in1 common s1_gn") for line in lines)
-    assert any(line.startswith("xr11p_out1 s1_op common") for line in lines)
-    assert sum(line.startswith("xr") for line in lines) == 2 * 3 + 2 * 2
+@pytest.mark.parametrize("slot, drive, output", [(0, "s1_dp", "s1_op"), (2, "s3_dp", "s3_op")])
+def test_slot_fixture_places_the_slot_in_the_ladder(slot, drive, output):
+    lines = model_bench.slot_fixture(slot)
+    ladder = [line.split() for line in lines if line.startswith("xladder")]
+    assert len(ladder) == 1
+    nodes = dict(zip(model_bench.LADDER_PORTS + ("vss", "cell"), ladder[0][1:]))
+    k = slot + 1
+    assert nodes[f"g{k}p"] == f"s{k}_gp" and nodes[f"g{k}n"] == f"s{k}_gn"
+    assert nodes[f"{model_bench.DRIVES[slot]}p"] == drive
+    assert nodes[f"{model_bench.OUTPUTS[slot]}p"] == output
+    held = {port for port, node in nodes.items() if node == "common"}
+    assert len(held) == len(model_bench.LADDER_PORTS) - 7
+    assert nodes["cell"] == "ladder" and nodes["vss"] == "0"
 
 
 @pytest.mark.parametrize("at", [0, -1])

@@ -141,9 +141,7 @@ N 100 -470 100 -450 {lab=vref}
 N 100 -390 100 -370 {lab=#net1}
 N 100 -310 100 -290 {lab=#net2}
 N 100 -230 100 -210 {lab=#net3}
-N 100 -150 100 -130 {lab=cref}
-N 100 -70 100 100 {lab=vss}
-N 100 -140 240 -140 {lab=cref}
+N 100 -150 240 -150 {lab=cref}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=vref}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=en}
@@ -151,7 +149,7 @@ C {ipin.sym} -400 -220 0 0 {name=p4 lab=rst}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=hold}
 C {opin.sym} 3800 -150 0 0 {name=p6 lab=ramp}
 C {iopin.sym} 2900 -300 1 0 {name=p7 lab=sense}
-C {opin.sym} 240 -140 0 0 {name=p8 lab=cref}
+C {opin.sym} 240 -150 0 0 {name=p8 lab=cref}
 C {iopin.sym} -400 -700 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -400 100 0 1 {name=p10 lab=vss}
 T {ENABLE} -200 -780 0 0 0.2 0.2 {}
@@ -260,5 +258,5 @@ C {sg13g2_pr/rppd.sym} 100 -340 0 0 {name=R2 w=1e-6 l=12e-6 model=rppd body=vss 
 C {sg13g2_pr/rppd.sym} 100 -260 0 0 {name=R3 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 100 -180 0 0 {name=R4 w=1e-6 l=9.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {ladder unit segments and one shorter, 12.0 kOhm at typical} 130 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -100 0 0 {name=C2 model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
-T {8.0 pF like the ramp node, 96 ns with R1 to R4} 130 -115 0 0 0.2 0.2 {}
+T {the twin replica bank on cref lies outside (4 to 12 pF), 48 to 144 ns with R1 to R4,} 130 -120 0 0 0.2 0.2 {}
+T {so that the comparator's kick moves cref as it moves the ramp} 130 -100 0 0 0.2 0.2 {}

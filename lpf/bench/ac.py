@@ -9,8 +9,7 @@ NOISE_BAND = (10e3, 10e6)
 
 
 def output_noise_uvrms(folder, vdd, code):
-    # KLU gives wrong .noise results, so this deck runs on the sparse solver.
-    deck = common.deck_head("output noise", "filter") + common.filter_bench(vdd) + f"""
+    deck = common.deck_head("output noise", "filter", solver="sparse") + common.filter_bench(vdd) + f"""
 .options sparse
 .control
 set num_threads=1

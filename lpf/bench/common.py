@@ -12,6 +12,8 @@ CODES = range(32)
 AC_POINTS = "dec 50 10k 10meg"
 TONE_V = 0.05                             # each tone, each side
 SETTLE_US = 2.5                           # tone error under 0.1 % of the cutoff
+REFERENCE_OHMS = 1e3                      # vref source, 0 to 1 kOhm in the datasheet
+STEPS = 5
 
 
 @dataclass
@@ -20,11 +22,19 @@ class Calibration:
     done: bool
     idd_off_ma: float
     first_strobe_s: float
+    held_v: tuple = ()                    # ramp just before each strobe
+    reference_v: tuple = ()               # comparator reference at the same instants
     output: tuple = None                  # time and differential output, with tones
     window_s: tuple = None
 
 
-def deck_head(title, *levels):
+def deck_head(title, *levels, solver="klu"):
+    """Title, models, cells and the project's levels of a deck.
+
+    KLU solves the extracted filter about 60 times faster than the sparse
+    solver, with the same waveforms, but gives wrong .noise results, so a
+    noise deck asks for solver="sparse".
+    """
     header, netlist, folder, _ = spice.environment()
 
     # d_cosim opens its sim_args lowercased and unexpanded, so $ROOT is reached
@@ -36,18 +46,19 @@ def deck_head(title, *levels):
         title,
         f".include {header}",
         f".include {netlist}",
+        f".options {solver}",
         spice.project_netlist(*levels),
         "",
     ])
 
 
-def supply_and_reference(vdd):
-    """Supply through 50 mOhm and the 0.35 V reference through 1 kOhm onto its decap, as a list of lines."""
+def supply_and_reference(vdd, reference_ohms=REFERENCE_OHMS):
+    """Supply through 50 mOhm and the 0.35 V reference through its source onto its decap, as a list of lines."""
     return [
         f"vdd_src vdd_src 0 dc {vdd} ac 0",
         "rsupply vdd_src vdd 0.05",
         "vrefsrc vref_src 0 dc 0.35",
-        "rref vref_src vref 1k",
+        f"rvref vref_src vref {reference_ohms}",
         "xdecap vref 0 cap_cmim w=73u l=73u m=1",
     ]
 
@@ -61,7 +72,7 @@ def filter_bench(vdd):
         "rinn in_n inn 100",
         "xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias",
         "vramp_load vdd ibramp dc 0",
-        "xfilter inp inn outp outn vref ib1 ib2 ib3 ib4 b0 b1 b2 b3 b4 vdd 0 filter",
+        "xfilter inp inn outp outn vref ib1 ib2 ib3 ib4 b0 b1 b2 b3 b4 rref vdd 0 filter",
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
         "rload outp outn 100k",
@@ -150,7 +161,12 @@ def input_sources(tones_hz):
     return "\n".join(lines)
 
 
-def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, tones_hz=(), window_us=0.0):
+# Code lines into the eight banks' switch gates, for a bench of the loop without the filter
+CODE_LOADS_F = (0.45e-12, 0.9e-12, 1.8e-12, 3.5e-12, 7e-12)
+
+
+def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, tones_hz=(), window_us=0.0,
+              reference_ohms=REFERENCE_OHMS, loop_only=False):
     """Transient of the whole circuit from reset release to a held code.
 
     Every node starts at zero. With power_up_us the supply and the reference
@@ -160,7 +176,9 @@ def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, to
     undecided and, with a wave on the supply, did not always converge.
 
     With tones the differential output is recorded for a window of window_us
-    that opens SETTLE_US after the search ends.
+    that opens SETTLE_US after the search ends. With loop_only the filter is
+    left out: the bias, the tuning loop and the ladder array that holds Rref
+    run alone, with the banks' gate loads on the code lines.
 
     Steps are at most 2 ns. Clock and supply edges are breakpoints, and the
     truncation-error control shortens the steps at each strobe; against 0.5 ns
@@ -182,28 +200,55 @@ def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, to
     else:
         supply = f"dc {vdd} {supply_wave}"
         reference = "dc 0.35"
-    deck = deck_head("calibration of the whole circuit", "filter", "sar_logic", "lpf_top") + f"""
-vsupply vdd_src 0 {supply}
-rsupply vdd_src vdd 0.05
-vrefsrc vref_src 0 {reference}
-rref vref_src vref 1k
+
+    if loop_only:
+        loop = "xtuning"
+        circuit = deck_head("calibration of the tuning loop", "sar_logic", "tuning") + f"""
+xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias
+vib_load vdd ib_load dc 0
+rib1 ib1 ib_load 1k
+rib2 ib2 ib_load 1k
+rib3 ib3 ib_load 1k
+rib4 ib4 ib_load 1k
+xtuning vref ibramp rref clk rst_n done code0 code1 code2 code3 code4 vdd 0 tuning
+xladder """ + " ".join(["common"] * 18) + f""" rref 0 ladder
+vcommon common 0 dc 0.35
+xdecap vref 0 cap_cmim w=73u l=73u m=1
+cw_rref rref 0 100f
+""" + "\n".join(f"cload{bit} code{bit} 0 {load:g}" for bit, load in enumerate(CODE_LOADS_F)) + "\n"
+    else:
+        loop = "xdut.xtuning"
+        circuit = deck_head("calibration of the whole circuit", "filter", "sar_logic", "tuning", "lpf_top") + f"""
 {input_sources(tones_hz)}
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {CLOCK_NS / 2 - 1}n {CLOCK_NS}n)
-rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {reset_us}u 0 {reset_us + 0.001}u {vdd})
-rrst rst_src rst_n 50
 xdut inp inn outp outn vref clk rst_n done code0 code1 code2 code3 code4 vdd 0 lpf_top
 cloadp outp 0 1p
 cloadn outn 0 1p
 rload outp outn 100k
+"""
+    probes = f"v({loop}.ramp) v({loop}.cref) v({loop}.strobe) v({loop}.hold)"
+    held = []
+    for step in range(1, STEPS + 1):
+        held += [f"meas tran strobe{step} when v({loop}.strobe)={vdd / 2} rise={step}",
+                 f"let before{step} = strobe{step} - 2e-9",
+                 f"meas tran held{step} find v({loop}.ramp) at=$&before{step}",
+                 f"meas tran cref{step} find v({loop}.cref) at=$&before{step}"]
+    deck = circuit + f"""
+vsupply vdd_src 0 {supply}
+rsupply vdd_src vdd 0.05
+vrefsrc vref_src 0 {reference}
+rvref vref_src vref {reference_ohms:g}
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {CLOCK_NS / 2 - 1}n {CLOCK_NS}n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {reset_us}u 0 {reset_us + 0.001}u {vdd})
+rrst rst_src rst_n 50
 .control
 set num_threads=1
-save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.strobe) vsupply#branch v(xdut.ramp) v(vref) v(rst_n)
+save v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) vsupply#branch v(vref) v(rst_n) {probes}
 tran 2n {stop_us}u uic
 meas tran idd_off avg i(vsupply) from={done_us + 0.3}u to={stop_us}u
 meas tran done_v find v(done) at={done_check_us}u
-meas tran strobe_at when v(xdut.strobe)={vdd / 2} rise=1
-wrdata {name}_sequence.txt v(rst_n) v(xdut.ramp) v(vref) v(xdut.strobe) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)
+""" + "\n".join(held) + f"""
+wrdata {name}_sequence.txt v(rst_n) v({loop}.ramp) v(vref) v({loop}.strobe) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v({loop}.hold) v({loop}.cref)
 """ + "\n".join(f"meas tran code{bit}_v find v(code{bit}) at={read_us}u" for bit in range(5)) + (
         f"\nwrdata {name}_output.txt v(outp)-v(outn)" if tones_hz else "") + """
 .endc
@@ -216,7 +261,9 @@ wrdata {name}_sequence.txt v(rst_n) v(xdut.ramp) v(vref) v(xdut.strobe) v(done) 
         code=measure.code_from_levels(levels, vdd / 2),
         done=spice.measured(text, "done_v") > vdd / 2,
         idd_off_ma=-spice.measured(text, "idd_off") * 1e3,
-        first_strobe_s=spice.measured(text, "strobe_at"),
+        first_strobe_s=spice.measured(text, "strobe1"),
+        held_v=tuple(spice.measured(text, f"held{step}") for step in range(1, STEPS + 1)),
+        reference_v=tuple(spice.measured(text, f"cref{step}") for step in range(1, STEPS + 1)),
         output=(output[0], output[1][0]) if output else None,
         window_s=(window[0] * 1e-6, window[1] * 1e-6) if window else None,
     )
@@ -264,6 +311,7 @@ def tuned_figures(folder, vdd, calibration, tone_hz, reference_hz):
     bracket = tone_bracket(ratio, tone_ratio, calibration.code)
     cutoff = cutoffs({code: response(code) for code in bracket + (calibration.code,)})
     whole, tone_code = measure.cutoff_from_ratio(ratio, {code: (tone_ratio(code), cutoff[code]) for code in bracket})
+    shift = loop_shift_lsb(calibration, cutoffs(responses))
     return {
         "code": calibration.code,
         "ideal_code": ideal,
@@ -271,7 +319,24 @@ def tuned_figures(folder, vdd, calibration, tone_hz, reference_hz):
         "f3db_mhz": whole / 1e6,
         "ac_f3db_mhz": cutoff[calibration.code] / 1e6,
         "tone_code": tone_code,
+        "loop_error_lsb": abs(shift),
+        "loop_shift_lsb": shift,
     }
+
+
+def loop_shift_lsb(calibration, cutoff_by_code):
+    """Distance of the loop's decision from the filter's rounding point, in LSB.
+
+    The held ramps of the last two steps against the comparator's reference
+    place the replica's crossing; the loop rounds correctly where that
+    crossing lies half a code above the filter's exact code.
+    """
+    return replica_crossing(calibration) - (measure.exact_code(cutoff_by_code) + 0.5)
+
+
+def replica_crossing(calibration):
+    trials = measure.last_trials(calibration.code)
+    return measure.replica_crossing(*zip(trials, calibration.held_v[-2:]), calibration.reference_v[-1])
 
 
 def report(**figures):

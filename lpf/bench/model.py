@@ -1,7 +1,6 @@
 """The model built from block runs at one corner, against the transistor filter's AC at the calibrated code."""
 
 import json
-import re
 
 import numpy as np
 
@@ -9,47 +8,34 @@ from lpf import measure, model, spice
 from lpf.bench import common
 
 OUTPUTS = ("v1", "i2", "v3", "out")
-DRIVE_RESISTORS = ("xrin1", "xr21", "xr32", "xr43")
-RAMP_PERIOD_US = 1.5                      # one code a period, ramp released 250 ns in
-RAMP_START_US = 1.0
+DRIVES = ("in", "v1", "i2", "v3")           # state that feeds each slot through its reference resistor
+LADDER_PORTS = ("inp", "inn", "g1p", "g1n", "g2p", "g2n", "g3p", "g3n", "g4p", "g4n",
+                "v1p", "v1n", "i2p", "i2n", "v3p", "v3n", "outp", "outn", "rref")
+STEP_US = 16 * common.CLOCK_NS * 1e-3       # one code a search step
+FRONT_START_US = 2.0                        # bias and ramp amplifier settled
 COMPARE_HZ = (10e3, 2e6)
-RESISTOR = re.compile(r"^(xr\w+?)([pn])\s+(\S+)\s+(\S+)\s+(.*)$")
 
 
 # INTEGRATOR SLOTS
 
-def ladder_resistors():
-    """The filter's resistor lines as (name, side, from, to, rest)."""
-    resistors = []
-    for line in (spice.ROOT / "spice" / "filter.spice").read_text().splitlines():
-        found = RESISTOR.match(line)
-        if found:
-            name, side, start, end, rest = found.groups()
-            resistors.append((name, side, start, end, re.sub(r"^vss\b", "0", rest)))
-    if len(resistors) != 18:
-        raise spice.SimulationError(f"expected 18 ladder resistors in filter.spice, found {len(resistors)}")
-    return resistors
-
-
 def slot_fixture(slot):
-    """Integrator of one slot with every ladder resistor at its nodes; far ends held at the common mode.
+    """Integrator of one slot in its own copy of the ladder array; the array's other nodes held at the common mode.
 
-    A resistor from the slot's output back into its own input (the loss of INT1
-    and INT4) appears twice, once at each end, and the model closes that loop.
+    The slot's drive resistor is fed from its own source, and a resistor from
+    the slot's output back into its own input (the loss of INT1 and INT4) closes
+    that loop as in the filter.
     """
     k = slot + 1
-    inputs = {f"g{k}p": f"s{k}_gp", f"g{k}n": f"s{k}_gn"}
-    outputs = {f"{OUTPUTS[slot]}p": f"s{k}_op", f"{OUTPUTS[slot]}n": f"s{k}_on"}
-    lines = [f"xint{k} s{k}_gp s{k}_gn s{k}_op s{k}_on s{k}_op s{k}_on s{k}_sense s{k}_sense vref ib{k} b0 b1 b2 b3 b4 vdd 0 integrator"]
-    for name, side, start, end, rest in ladder_resistors():
-        if end in inputs:
-            far = f"s{k}_d{side}" if name == DRIVE_RESISTORS[slot] else "common"
-            lines.append(f"{name}{side}_in{k} {far} {inputs[end]} {rest}")
-        if start in outputs:
-            lines.append(f"{name}{side}_out{k} {outputs[start]} common {rest}")
-    for node in list(inputs.values()):
+    nodes = {port: "common" for port in LADDER_PORTS}
+    nodes.update({f"g{k}p": f"s{k}_gp", f"g{k}n": f"s{k}_gn",
+                  f"{OUTPUTS[slot]}p": f"s{k}_op", f"{OUTPUTS[slot]}n": f"s{k}_on",
+                  f"{DRIVES[slot]}p": f"s{k}_dp", f"{DRIVES[slot]}n": f"s{k}_dn",
+                  "rref": f"s{k}_rref"})
+    lines = [f"xint{k} s{k}_gp s{k}_gn s{k}_op s{k}_on s{k}_op s{k}_on s{k}_sense s{k}_sense vref ib{k} b0 b1 b2 b3 b4 vdd 0 integrator",
+             f"xladder{k} " + " ".join(nodes[port] for port in LADDER_PORTS) + " 0 ladder"]
+    for node in (f"s{k}_gp", f"s{k}_gn"):
         lines.append(f"cw_{node} {node} 0 20f")
-    for node in list(outputs.values()):
+    for node in (f"s{k}_op", f"s{k}_on"):
         lines.append(f"cw_{node} {node} 0 40f")
     if slot == 3:
         lines += [f"cloadp s{k}_op 0 1p", f"cloadn s{k}_on 0 1p", f"rload s{k}_op s{k}_on 100k"]
@@ -120,70 +106,96 @@ def slot_integrator(freq, response, total_ratio, where):
 
 # REPLICA RAMP
 
-def code_sources(vdd, period_us, start_us):
-    """Binary count of the code, one code a period, each bit through 100 ohm."""
+def sequence_source(name, vdd, high, low_from, low_to):
+    """A line of the search step through its kit buffer: high except from clock low_from to low_to, or the reverse."""
+    clock = common.CLOCK_NS * 1e-3
+    first, second = (vdd, 0) if high else (0, vdd)
+    delay = FRONT_START_US + low_from * clock
+    width = (low_to - low_from) * clock - 0.001
+    return [f"v{name} {name}_src 0 pulse({first} {second} {delay:.4f}u 1n 1n {width:.4f}u {STEP_US:.4f}u)",
+            f"xbuf_{name} {name} {name}_src vdd 0 sg13g2_buf_2",
+            f"cw_{name} {name} 0 40f"]
+
+
+def code_sources(vdd):
+    """Binary count of the code, one code a search step, each bit through a kit buffer onto the banks' load."""
     lines = []
     for bit in range(5):
-        width = 2 ** bit * period_us
-        lines += [f"vb{bit} b{bit}_src 0 pulse(0 {vdd} {start_us + width}u 1n 1n {width - 0.001}u {2 * width}u)",
-                  f"rb{bit} b{bit}_src b{bit} 100"]
+        width = 2 ** bit * STEP_US
+        lines += [f"vb{bit} b{bit}_src 0 pulse(0 {vdd} {FRONT_START_US + width:.4f}u 1n 1n {width - 0.001:.4f}u {2 * width:.4f}u)",
+                  f"xbuf_b{bit} b{bit} b{bit}_src vdd 0 sg13g2_buf_2",
+                  f"cload{bit} b{bit} 0 {common.CODE_LOADS_F[bit]:g}"]
     return lines
 
 
-def ramp_times(folder, vdd):
-    """Time from the buffered ramp_rst falling to the ramp crossing vref, for every code in one transient."""
-    period, start = RAMP_PERIOD_US, RAMP_START_US
-    stop = start + len(model.CODES) * period
+def held_ramps(folder, vdd):
+    """Held ramp against the comparator's reference at every code, the search step's sequence repeated.
+
+    Each code gets one step: plate reset until clock 2, ramp reset until
+    clock 3, integration from clock 4 to clock 12, strobe from clock 13. The
+    equivalent ramp time is the window scaled by reference over held voltage,
+    the time a straight ramp through the held voltage takes to the reference.
+    """
+    stop = FRONT_START_US + len(model.CODES) * STEP_US
+    clock = common.CLOCK_NS * 1e-3
     lines = [
-        common.deck_head("replica ramp time over codes"),
+        common.deck_head("replica held ramp over codes"),
         *common.supply_and_reference(vdd),
         "xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias",
+        "vib_load vdd ib_load dc 0",
+        "rib1 ib1 ib_load 1k", "rib2 ib2 ib_load 1k", "rib3 ib3 ib_load 1k", "rib4 ib4 ib_load 1k",
         f"ven en_src 0 dc {vdd}",
-        f"vrst rst_src 0 pulse({vdd} 0 {start + 0.25}u 1n 1n {period - 0.25 - 0.002}u {period}u)",
-        "vstrobe strobe_src 0 dc 0",
         "xbuf_en tune_en en_src vdd 0 sg13g2_buf_2",
-        "xbuf_rst ramp_rst rst_src vdd 0 sg13g2_buf_2",
-        "xbuf_strobe strobe strobe_src vdd 0 sg13g2_buf_2",
-        "xramp vref ibramp tune_en ramp_rst ramp vdd 0 ramp",
-        "xreplica ramp b0 b1 b2 b3 b4 0 replica_bank",
-        "xcompare ramp vref strobe cmp vdd 0 comparator",
-        "cw_ramp ramp 0 60f",
-        "cw_rst ramp_rst 0 40f",
-        "cw_cmp cmp 0 20f",
-        "ccode_load0 b0 0 100f", "ccode_load1 b1 0 100f", "ccode_load2 b2 0 100f",
-        "ccode_load3 b3 0 100f", "ccode_load4 b4 0 100f",
-    ] + code_sources(vdd, period, start) + [
+        *sequence_source("ramp_rst", vdd, True, 3, 16),
+        *sequence_source("plate_rst", vdd, True, 2, 16),
+        *sequence_source("hold", vdd, True, 4, 12),
+        *sequence_source("strobe", vdd, False, 13, 16),
+        "xramp vref ibramp tune_en ramp_rst hold ramp rref cref vdd 0 ramp",
+        "xreplica ramp b0 b1 b2 b3 b4 plate_rst 0 replica_bank",
+        "xtwin cref b0 b1 b2 b3 b4 plate_rst 0 replica_bank",
+        "xcompare ramp cref strobe cmp vdd 0 comparator",
+        "xladder " + " ".join(["common"] * 18) + " rref 0 ladder",
+        "vcommon common 0 dc 0.35",
+        "cw_ramp ramp 0 60f", "cw_cref cref 0 60f", "cw_rref rref 0 100f", "cw_cmp cmp 0 20f",
+    ] + code_sources(vdd) + [
         ".nodeset v(xbias.nbias)=0.5 v(xbias.pbias)=0.6",
         ".control",
         "set num_threads=1",
-        "save v(ramp) v(ramp_rst) v(vref)",
-        f"tran 1n {stop}u",
+        "save v(ramp) v(cref)",
+        f"tran 1n {stop:.4f}u",
     ]
     for code in model.CODES:
-        opened = start + code * period
-        lines += [f"meas tran release{code} when v(ramp_rst)={vdd / 2} fall=1 td={opened}u",
-                  f"meas tran cross{code} when v(ramp)=v(vref) rise=1 td={opened + 0.25}u",
-                  f"let ramp{code} = cross{code} - release{code}",
-                  f"echo \"ramp{code} = $&ramp{code}\""]
+        at = FRONT_START_US + code * STEP_US + 13 * clock - 0.002
+        lines += [f"meas tran held{code} find v(ramp) at={at:.4f}u",
+                  f"meas tran cref{code} find v(cref) at={at:.4f}u"]
     lines += [".endc", ".end", ""]
-    text = spice.run("\n".join(lines), folder, "ramp")
-    return model.Replica(tuple(spice.measured(text, f"ramp{code}") for code in model.CODES))
+    text = spice.run("\n".join(lines), folder, "held")
+    held = [spice.measured(text, f"held{code}") for code in model.CODES]
+    reference = [spice.measured(text, f"cref{code}") for code in model.CODES]
+    if min(held) <= 0:
+        raise spice.SimulationError("a held ramp sits at or below zero")
+    return model.Replica(tuple(model.WINDOW_S * cref / ramp for ramp, cref in zip(held, reference)))
 
 
 # COMPARATOR
 
 def comparator_offset(folder, vdd):
-    """Input offset from a slow ramp across vref, up then down, latched at 8 MHz."""
+    """Input offset from a slow ramp across vref, up then down, latched at 8 MHz.
+
+    Both inputs sit on equal capacitance, as the held ramp and the reference on
+    the replica's twin do in the loop, so the kick moves them alike.
+    """
     span, sweep = 4e-3, 4.0
     deck = common.deck_head("comparator offset") + f"""
 vdd vdd 0 {vdd}
 vrefsrc vref_src 0 0.35
-rref vref_src inn 1k
+rvref vref_src inn 1k
 xdecap inn 0 cap_cmim w=73u l=73u m=1
 vramp ramp_src 0 pwl(0 {0.35 - span} 0.5u {0.35 - span} {0.5 + sweep}u {0.35 + span} {0.5 + 2 * sweep}u {0.35 - span})
 rramp ramp_src inp 1k
 xload inp 0 cap_cmim w=73u l=73u m=1
 cw_ramp inp 0 60f
+cw_cref inn 0 60f
 vclock clock_src 0 pulse(0 {vdd} 0.5625u 1n 1n 61.5n 125n)
 xbuf strobe clock_src vdd 0 sg13g2_buf_2
 cw_strobe strobe 0 40f
@@ -223,10 +235,13 @@ def run():
     _, _, folder, vdd = spice.environment()
     blocks = model.Blocks(
         integrators=integrator_figures(folder, vdd),
-        replica=ramp_times(folder, vdd),
+        replica=held_ramps(folder, vdd),
         offset_v=comparator_offset(folder, vdd),
     )
     prediction = model.predict(blocks)
+    loop = common.calibrate(folder, vdd, name="loop", loop_only=True)
+    if not loop.done:
+        raise spice.SimulationError("done never rose in the transistor loop")
     (folder / "blocks.json").write_text(json.dumps(model.to_record(blocks), indent=1))
 
     freq, transistor = filter_response(folder, vdd, prediction.code)
@@ -239,9 +254,12 @@ def run():
         code=prediction.code,
         nearest_code=prediction.nearest_code,
         code_error_lsb=abs(prediction.code - prediction.nearest_code),
+        loop_code=loop.code,
+        loop_code_error_lsb=abs(prediction.code - loop.code),
         f3db_mhz=prediction.cutoff_hz / 1e6,
         transistor_f3db_mhz=measure.cutoff_below_peak(freq, transistor) / 1e6,
         ramp_code16_ns=blocks.replica.ramp_s[16] * 1e9,
+        held_code16_v=model.VREF * model.WINDOW_S / blocks.replica.ramp_s[16],
         offset_mv=blocks.offset_v * 1e3,
         int2_unity_mhz=unity[1] / 1e6,
         int2_q=blocks.integrators[1][prediction.code].q,

@@ -116,8 +116,8 @@ records: all
 plots:
 	python3 -m lpf.plots $(BUILD)/signoff/filter
 
-# The calibration at the slow corner in 16 fixed-seed mismatch samples, with
-# every drawn cell extracted, written to doc/mismatch.rst.
+# The calibration at the slow and fast corners in 16 fixed-seed mismatch
+# samples each, with every drawn cell extracted, written to doc/mismatch.rst.
 mismatch: all
 	python3 -m lpf.mismatch -j $(RECORD_JOBS)
 
@@ -126,7 +126,7 @@ mismatch: all
 # samples where the code once landed 1 LSB high. Each log ends with its run's
 # exit status, and the target fails if any run failed.
 CROSSINGS := slow_cold,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold
-CROSSING_BENCHES := ota ramp startup comparator tune
+CROSSING_BENCHES := ota ramp startup comparator tune loop
 CROSSING_JOBS ?= 2
 crossing_run = { signoff sim crossings/crossings.toml $(1) --corner $(2) --samples $(3) -j $(CROSSING_JOBS) \
   --out $(BUILD)/crossings/$(4) 2>&1; echo "exit $$?"; } | tee $(BUILD)/crossings/$(4).log
@@ -143,10 +143,11 @@ clean:
 	rm -rf $(BUILD)
 
 # KICKBACK
-# The comparator's kickback at codes 0, 16 and 31. Its configuration sits outside
-# signoff/, so CI never runs it.
+# The comparator's kickback on the held ramp at codes 0, 16 and 31, from a 10 ohm
+# and a 1 kOhm reference source, on the extracted cells. Its configuration sits
+# outside signoff/, so CI never runs it.
 KICK_JOBS ?= 2
 
-kick: netlists
-	signoff sim records/kick.toml kick --corner typ,slow,fast --at code=0,16,31 -j $(KICK_JOBS) \
-	  --out $(BUILD)/kick
+kick: all
+	signoff sim records/kick.toml kick --corner typ,slow,fast --at code=0,16,31 \
+	  --at reference_ohms=10,1000 -j $(KICK_JOBS) --out $(BUILD)/kick

@@ -313,3 +313,61 @@ Kit generator metal on narrow devices
 Stale wires after deleting the wire loads
    Deleting only the estimated wire-load symbols left their wires in the schematic, and xschem exited 10 though it
    wrote the netlist, which stopped make. The wires went too.
+
+Integrate and hold
+------------------
+
+Ramp loop margin with Rref outside the cell
+   With Rref moved into the ladder array and about 100 fF of wire on the sense node, the V-to-I loop kept only
+   49.8 degrees at fast, because the larger Rref and the wire bring the sense pole near crossover. One unit segment
+   of rppd (3.15 kOhm) in series with the compensation capacitor puts a zero near 6 MHz, which gives 62.5 degrees.
+
+Charge from the hold switch
+   A 2 um / 1 um NMOS between the cascode and the ramp injected -1.2 to -1.8 mV into the held ramp when it opened.
+   At 1 um / 0.5 um it injects -0.4 to -0.7 mV and still passes the ramp current up to 0.52 V at slow_cold. A
+   0.6 um / 0.3 um switch lost the current above about 0.5 V and was not kept.
+
+Slow hold edge from long gate lines
+   The hold inverters first drove the steering gates along spines, with 66 fF on the integrate line. They now sit in
+   the cascode row with short jumpers (13 fF).
+
+Two jumpers on one track
+   Two jumpers placed at the same x joined the dump and integrate lines. The extracted netlist showed it before LVS
+   did. Jumpers now take distinct positions.
+
+Replica switches under the minimum width
+   Switches of 0.3 um width failed DRC inside the generator's contacts, and the old Metal2 gate bar came within
+   0.21 um of the contact vias. The switches are at least 0.5 um wide, with no gate bar.
+
+Coupling between the replica's group tracks
+   With group tracks 2 um apart, b3 and b4 coupled by 46 fF and the step error reached 0.20 LSB at fast. The
+   tracks are 5.25 um apart and swap sides in each column (23 fF, 0.12 LSB).
+
+Ladder centroid off in y
+   Routing channels of different heights above and below the ladder's centre row moved every resistor's centroid
+   by 0.30 um. Each channel is now as tall as its mirror.
+
+Ladder port wiring on the virtual grounds
+   Virtual-ground buses run to the top edge carried 50 to 63 fF. Ports leave at the nearer edge (8 to 32 fF).
+
+rppd width in the segment arithmetic
+   Lengths worked out with w + 6 nm were 0.58 % long against the kit's model, which adds another 6 nm. The ladder
+   arithmetic uses w + 12 nm and the model's 27 C nominal temperature.
+
+First decision read high with a fixed reference capacitor
+   With the comparator's reference on a fixed 8 pF, the first decision at typ kept bit 4 with the held ramp 2.2 mV
+   under the reference, and the loop returned 16 where its own crossing lay at 15.77. The kick moved the ramp 9.4 mV
+   and the reference 7.5 mV in the first 4 ns, because the replica's groups reach the ramp node through their
+   switches' resistance and only the fixed units answer at that time scale. On two equal 8 pF held nodes the same
+   comparator resolves 0.2 mV. The reference now sits on a twin of the replica, switched with the code, behind
+   the ramp cell's 12 kOhm, and the fixed 8 pF left the ramp cell.
+
+Recovery run sixty times slower with the ladder drawn
+   The drawn ladder adds 238 segments and about 3,500 coupling capacitors to every filter deck. On the sparse
+   solver the recovery transient took 2.5 minutes for each 0.5 us. KLU solves the same deck in 2.3 s with
+   identical waveforms, so every bench deck but the noise deck uses KLU.
+
+Loss loop closed in the model's slot fixture
+   One copy of the ladder array in each slot fixture closed the loss resistor of INT1 and INT4 from the output
+   back into the input, so those slots measured Q near 1 and the model missed by 9.7 dB. Each slot now sits between
+   two copies, one for its inputs and one for its outputs, and the model closes the loss loop as before.

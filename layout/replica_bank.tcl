@@ -10,10 +10,10 @@ units microns
 # DEVICE SIZES
 # Unit and pitch as in the integrator's banks, switch widths as in
 # xschem/replica_bank.sch. The trim unit's side sets the fixed part's fraction
-# of a unit (12.20 um is 0.90 of a unit), and is the same number as C2's w and
+# of a unit (11.35 um is 0.78 of a unit), and is the same number as C2's w and
 # l in the schematic.
 set unit_side 12.86
-set trim_side 12.20
+set trim_side 11.35
 set pitch 15.5
 set switches {0 0.5 1 0.5 2 1 3 2 4 4}
 set switch_l 0.3

@@ -138,18 +138,19 @@ def test_inverted_slot_fails():
 
 
 @pytest.mark.parametrize("slot, drive, output", [(0, "s1_dp", "s1_op"), (2, "s3_dp", "s3_op")])
-def test_slot_fixture_places_the_slot_in_the_ladder(slot, drive, output):
+def test_slot_fixture_opens_the_loss_loop(slot, drive, output):
     lines = model_bench.slot_fixture(slot)
-    ladder = [line.split() for line in lines if line.startswith("xladder")]
-    assert len(ladder) == 1
-    nodes = dict(zip(model_bench.LADDER_PORTS + ("vss", "cell"), ladder[0][1:]))
+    copies = {line.split()[0]: dict(zip(model_bench.LADDER_PORTS + ("vss", "cell"), line.split()[1:]))
+              for line in lines if line.startswith("xladder")}
     k = slot + 1
-    assert nodes[f"g{k}p"] == f"s{k}_gp" and nodes[f"g{k}n"] == f"s{k}_gn"
-    assert nodes[f"{model_bench.DRIVES[slot]}p"] == drive
-    assert nodes[f"{model_bench.OUTPUTS[slot]}p"] == output
-    held = {port for port, node in nodes.items() if node == "common"}
-    assert len(held) == len(model_bench.LADDER_PORTS) - 7
-    assert nodes["cell"] == "ladder" and nodes["vss"] == "0"
+    into, out = copies[f"xladder{k}_in"], copies[f"xladder{k}_out"]
+    assert into[f"g{k}p"] == f"s{k}_gp" and into[f"g{k}n"] == f"s{k}_gn"
+    assert into[f"{model_bench.DRIVES[slot]}p"] == drive
+    assert into[f"{model_bench.OUTPUTS[slot]}p"] == "common"
+    assert out[f"{model_bench.OUTPUTS[slot]}p"] == output and out[f"g{k}p"] == "common"
+    assert sum(node.startswith(f"s{k}_") for node in into.values()) == 5
+    assert sum(node.startswith(f"s{k}_") for node in out.values()) == 3
+    assert into["cell"] == out["cell"] == "ladder" and into["vss"] == "0"
 
 
 @pytest.mark.parametrize("at", [0, -1])

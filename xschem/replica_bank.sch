@@ -67,8 +67,8 @@ T {FIXED PART} -20 -520 0 0 0.3 0.3 {}
 T {Top-side switches: every bottom plate sits at vss, so an off group adds only its switches' junctions to the ramp node.} -20 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=12.86u l=12.86u m=14 spiceprefix=X}
 T {14 whole units of the half-LSB offset} 20 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=12.20u l=12.20u m=1 spiceprefix=X}
-T {trim unit of 0.90 units, its side equal to trim_side in layout/replica_bank.tcl} 420 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=11.35u l=11.35u m=1 spiceprefix=X}
+T {trim unit of 0.78 units, its side equal to trim_side in layout/replica_bank.tcl} 420 40 0 0 0.2 0.2 {}
 T {SWITCHED GROUPS} 880 -520 0 0 0.3 0.3 {}
 T {bit switch left, L = 0.3 um for the lowest Ron per channel area at 0.45 V and slow_cold, plate reset switch right, off while the ramp runs} 880 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -250 0 0 {name=M1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

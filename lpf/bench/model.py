@@ -19,20 +19,24 @@ COMPARE_HZ = (10e3, 2e6)
 # INTEGRATOR SLOTS
 
 def slot_fixture(slot):
-    """Integrator of one slot in its own copy of the ladder array; the array's other nodes held at the common mode.
+    """Integrator of one slot between two copies of the ladder array, every other node of each held at the common mode.
 
-    The slot's drive resistor is fed from its own source, and a resistor from
-    the slot's output back into its own input (the loss of INT1 and INT4) closes
-    that loop as in the filter.
+    The input copy brings the resistors into the slot's virtual grounds, with
+    the drive resistor fed from its own source, and the output copy the
+    resistors that load its outputs. A resistor from the slot's output back
+    into its own input (the loss of INT1 and INT4) thus appears once at each
+    end, and the model closes that loop.
     """
     k = slot + 1
-    nodes = {port: "common" for port in LADDER_PORTS}
-    nodes.update({f"g{k}p": f"s{k}_gp", f"g{k}n": f"s{k}_gn",
-                  f"{OUTPUTS[slot]}p": f"s{k}_op", f"{OUTPUTS[slot]}n": f"s{k}_on",
-                  f"{DRIVES[slot]}p": f"s{k}_dp", f"{DRIVES[slot]}n": f"s{k}_dn",
-                  "rref": f"s{k}_rref"})
-    lines = [f"xint{k} s{k}_gp s{k}_gn s{k}_op s{k}_on s{k}_op s{k}_on s{k}_sense s{k}_sense vref ib{k} b0 b1 b2 b3 b4 vdd 0 integrator",
-             f"xladder{k} " + " ".join(nodes[port] for port in LADDER_PORTS) + " 0 ladder"]
+    sides = {
+        "in": {f"g{k}p": f"s{k}_gp", f"g{k}n": f"s{k}_gn",
+               f"{DRIVES[slot]}p": f"s{k}_dp", f"{DRIVES[slot]}n": f"s{k}_dn"},
+        "out": {f"{OUTPUTS[slot]}p": f"s{k}_op", f"{OUTPUTS[slot]}n": f"s{k}_on"},
+    }
+    lines = [f"xint{k} s{k}_gp s{k}_gn s{k}_op s{k}_on s{k}_op s{k}_on s{k}_sense s{k}_sense vref ib{k} b0 b1 b2 b3 b4 vdd 0 integrator"]
+    for side, nodes in sides.items():
+        ports = [nodes.get(port, "common") for port in LADDER_PORTS[:-1]] + [f"s{k}_{side}_rref"]
+        lines.append(f"xladder{k}_{side} " + " ".join(ports) + " 0 ladder")
     for node in (f"s{k}_gp", f"s{k}_gn"):
         lines.append(f"cw_{node} {node} 0 20f")
     for node in (f"s{k}_op", f"s{k}_on"):

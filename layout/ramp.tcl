@@ -38,6 +38,13 @@ set devices {
   M25 nmos  0.5  0.13 1 dump         integrate    vss          vss
   M26 nmos  0.5  0.13 1 steer        dump         vss          vss
   M27 nmos  1    0.5  1 steer        integrate    ramp         vss
+  M28 nmos  0.5  0.5  1 ramp         absorb       ramp         vss
+  M29 pmos  1    0.13 1 absorb_pullup integrate_copy vdd        vdd
+  M30 pmos  1    0.13 1 absorb       rst          absorb_pullup vdd
+  M31 nmos  0.5  0.13 1 absorb       integrate_copy vss         vss
+  M32 nmos  0.5  0.13 1 absorb       rst          vss          vss
+  M33 pmos  1    0.13 1 integrate_copy hold       vdd          vdd
+  M34 nmos  0.5  0.13 1 integrate_copy hold       vss          vss
   DM  pmos 12    6    1 vdd          vdd          vdd          vdd
   DC  pmos  8    1    1 vdd          vdd          vdd          vdd
   DA  pmos  8    2    1 vdd          vdd          vdd          vdd
@@ -70,7 +77,7 @@ set spine_nets {vdd lead control vss sense vref cref tail ibias ref_branch sense
   cascode_bias ref_cascode out_cascode ramp disable en rst hold}
 set port_nets {vref ibias en rst hold ramp sense cref vdd vss}
 set cap_x0 1.0
-set cell_top 123.0
+set cell_top 127.0
 set x [expr {$cap_x0 + $control_side + 1.2 + 1.8}]
 foreach net $spine_nets {
   set spine($net) $x
@@ -81,14 +88,19 @@ set column_x0 [expr {$x + 2.0}]
 
 # ROWS
 # From the top: the output mirror M17 M19 M19 M17 under control, its
-# cascodes in the same order with the hold inverters, the hold switches and
-# the reset switch beside M20, so that the steered node and the switch
-# gates stay short, then the amplifier pair, the bias and enable devices
-# with the amplifier's PMOS mirror, the NMOS loads, and the resistors of
-# the zero and the reference RC at the bottom.
+# cascodes in the same order with the hold inverters, the hold switches,
+# the dummy M28 and the reset switch beside M20, so that the steered node
+# and the switch gates stay short, and the gate logic of M28 at the row's
+# end, then the amplifier pair, the bias and enable devices with the
+# amplifier's PMOS mirror, the NMOS loads, and the resistors of the zero
+# and the reference RC at the bottom.
+# The ramp takes the cascode row's lowest track, under vss. Beside the steer
+# track it picked up 4 fF, which carried the 0.45 V fall of steer onto the
+# held ramp when M26 closed.
 set floorplan {
   mirror  {DM M17 M19 M19 M17 DM}                      {vdd ref_cascode out_cascode}
-  cascode {DC M18 M20 M20 M18 DC M22 M24 M23 M25 M26 M27 M21} {ref_cascode sense out_cascode steer ramp}
+  cascode {DC M18 M20 M20 M18 DC M22 M24 M23 M25 M26 M27 M28 M21 M34 M31 M32 M33 M29 M30}
+          {ref_cascode sense out_cascode steer vdd integrate dump integrate_copy absorb_pullup absorb vss ramp}
   pair    {DA M7 M8 M8 M7 DA}                          {tail ref_branch sense_branch}
   bias    {M4 M1 M3 M5 M6 M5 M16 M13 M14}              {control vdd disable diode_supply}
   loads   {DL M9 M10 M11 M12 M15 DL M2}                {ref_branch sense_branch mirror control}
@@ -98,9 +110,11 @@ set floorplan {
 source $layout_dir/rows.tcl
 
 # HOLD LINES
-# The inverter outputs join the switch gates within the cascode row.
+# The inverter and NOR outputs join the switch gates within the cascode row.
 set integrate_box [jumper integrate]
 jumper dump
+jumper integrate_copy
+jumper absorb
 
 # XC1
 # Beside its two spines, top edge level with the mirror row. The bottom plate

@@ -99,16 +99,20 @@ N -400 100 3820 100 {lab=vss}
 N 2900 -420 2900 -300 {lab=sense}
 N 3200 -420 3200 -330 {lab=steer}
 N 3200 -380 3500 -380 {lab=steer}
-N 3200 -270 3200 100 {lab=vss}
+N 3200 -270 3200 -250 {lab=vss}
 N 3200 -300 3220 -300 {lab=vss}
-N 3220 -300 3220 100 {lab=vss}
+N 3220 -300 3220 -250 {lab=vss}
+N 3200 -250 3220 -250 {lab=vss}
 N 3500 -380 3500 -330 {lab=steer}
 N 3500 -300 3520 -300 {lab=vss}
 N 3520 -300 3520 100 {lab=vss}
-N 3500 -270 3500 -30 {lab=ramp}
+N 3500 -270 3500 -240 {lab=ramp}
+N 3500 -240 3500 -150 {lab=ramp}
+N 3500 -150 3500 -30 {lab=ramp}
 N 3500 30 3500 100 {lab=vss}
 N 3500 0 3520 0 {lab=vss}
-N 3500 -150 3800 -150 {lab=ramp}
+N 3500 -150 3660 -150 {lab=ramp}
+N 3660 -150 3800 -150 {lab=ramp}
 N 2500 -360 2500 -390 {lab=vdd}
 N 2500 -330 2520 -330 {lab=vdd}
 N 2520 -330 2520 -390 {lab=vdd}
@@ -142,6 +146,48 @@ N 100 -390 100 -370 {lab=#net1}
 N 100 -310 100 -290 {lab=#net2}
 N 100 -230 100 -210 {lab=#net3}
 N 100 -150 240 -150 {lab=cref}
+N 3500 -240 3660 -240 {lab=ramp}
+N 3660 -180 3660 -150 {lab=ramp}
+N 3660 -210 3680 -210 {lab=vss}
+N 3580 -210 3620 -210 {lab=absorb}
+N 2900 -200 2900 -220 {lab=vdd}
+N 2900 -170 2920 -170 {lab=vdd}
+N 2920 -170 2920 -220 {lab=vdd}
+N 2900 -220 2920 -220 {lab=vdd}
+N 2900 -20 2900 0 {lab=vss}
+N 2900 -50 2920 -50 {lab=vss}
+N 2920 -50 2920 0 {lab=vss}
+N 2900 0 2920 0 {lab=vss}
+N 2860 -170 2860 -110 {lab=hold}
+N 2860 -110 2860 -50 {lab=hold}
+N 2820 -110 2860 -110 {lab=hold}
+N 2900 -140 2900 -110 {lab=integrate_copy}
+N 2900 -110 2900 -80 {lab=integrate_copy}
+N 2900 -110 2960 -110 {lab=integrate_copy}
+N 2960 -110 3060 -110 {lab=integrate_copy}
+N 3060 -170 3060 -110 {lab=integrate_copy}
+N 3060 -110 3060 0 {lab=integrate_copy}
+N 3060 -170 3100 -170 {lab=integrate_copy}
+N 3140 -200 3140 -220 {lab=vdd}
+N 3140 -170 3160 -170 {lab=vdd}
+N 3160 -170 3160 -220 {lab=vdd}
+N 3140 -220 3160 -220 {lab=vdd}
+N 3140 -140 3140 -130 {lab=absorb_pullup}
+N 3140 -130 3140 -120 {lab=absorb_pullup}
+N 3120 -90 3140 -90 {lab=vdd}
+N 3180 -90 3220 -90 {lab=rst}
+N 3140 -60 3140 -30 {lab=absorb}
+N 3100 -30 3140 -30 {lab=absorb}
+N 3140 -30 3180 -30 {lab=absorb}
+N 3180 -30 3260 -30 {lab=absorb}
+N 3100 30 3100 50 {lab=vss}
+N 3100 0 3120 0 {lab=vss}
+N 3120 0 3120 50 {lab=vss}
+N 3100 50 3120 50 {lab=vss}
+N 3180 30 3180 50 {lab=vss}
+N 3160 0 3180 0 {lab=vss}
+N 3160 0 3160 50 {lab=vss}
+N 3160 50 3180 50 {lab=vss}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=vref}
 C {ipin.sym} -400 -380 0 0 {name=p2 lab=ibias}
 C {ipin.sym} -400 -300 0 0 {name=p3 lab=en}
@@ -240,6 +286,28 @@ C {lab_pin.sym} 2720 -390 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 -130 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 -260 0 1 {name=l96 sig_type=std_logic lab=dump}
 T {integrate falls one inverter before dump rises, so the ramp side opens first} 2400 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -170 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -50 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -220 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2900 0 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 -110 0 0 {name=l104 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2960 -110 0 1 {name=l116 sig_type=std_logic lab=integrate_copy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 -170 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 -220 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3140 -130 0 1 {name=l106 sig_type=std_logic lab=absorb_pullup}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -90 0 1 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -90 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3220 -90 0 1 {name=l108 sig_type=std_logic lab=rst}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 0 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3100 50 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 1 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3180 50 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 0 0 1 {name=l111 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3260 -30 0 1 {name=l112 sig_type=std_logic lab=absorb}
+C {lab_pin.sym} 3200 -250 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {M33 and M34 copy integrate, so the NOR does not load the gate lines of M27 and M26.} 2950 57 0 0 0.2 0.2 {}
+T {absorb falls while rst holds the ramp, so M28 returns the held charge through M21.} 2950 70 0 0 0.2 0.2 {}
+T {It rises again when rst falls and drops as integration starts, two steps that cancel.} 2950 83 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -300 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 -300 0 0 {name=l97 sig_type=std_logic lab=dump}
 T {dumps to vss while held. The ramp starts at 0 V, so steer does not jump.} 3240 -250 0 0 0.2 0.2 {}
@@ -247,10 +315,15 @@ C {lab_pin.sym} 3350 -380 0 1 {name=l98 sig_type=std_logic lab=steer}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -300 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3460 -300 0 0 {name=l99 sig_type=std_logic lab=integrate}
 T {a quarter of the channel charge of 2/1 um, and passes the ramp current up to 0.52 V at slow_cold} 3560 -315 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 -210 0 0 {name=M28 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3580 -210 0 0 {name=l114 sig_type=std_logic lab=absorb}
+C {lab_pin.sym} 3680 -210 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {half of M27: turns on once M27 is open and takes back the charge M27 left on the ramp} 3720 -230 0 0 0.2 0.2 {}
 T {RESET} 3400 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3480 0 0 0 {name=M21 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3460 0 0 0 {name=l85 sig_type=std_logic lab=rst}
 T {92 ohm at slow_cold} 3560 -15 0 0 0.2 0.2 {}
+T {no dummy: a half-size one on the complement of rst overcorrects the start at every corner} 3560 5 0 0 0.2 0.2 {}
 T {REFERENCE RC} 0 -540 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -470 0 0 {name=l100 sig_type=std_logic lab=vref}
 C {sg13g2_pr/rppd.sym} 100 -420 0 0 {name=R1 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

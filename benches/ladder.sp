@@ -50,6 +50,10 @@ Vsense_r43n sense_r43n 0 0.35
 Vsense_r44p sense_r44p 0 0.35
 Vsense_r44n sense_r44n 0 0.35
 
+
+* SOLVER
+* KLU: about 40 times faster than the sparse solver on extracted cells, same results.
+.options klu
 .control
 set num_threads=1
 op

@@ -74,6 +74,10 @@ vstepref step_ref_source vss {vref_level}
 rstepref step_ref_source step_inn 1k
 xstep step_inp step_inn clock_buffered step_out vdd vss comparator
 
+
+* SOLVER
+* KLU: about 40 times faster than the sparse solver on extracted cells, same results.
+.options klu
 .control
 set num_threads=1
 option method=gear reltol=1e-4

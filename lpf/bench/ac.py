@@ -14,7 +14,7 @@ def output_noise_uvrms(folder, vdd, code):
 .control
 set num_threads=1
 {common.code_alters(code, vdd)}
-noise v(outp,outn) vinp dec 50 {NOISE_BAND[0]} {NOISE_BAND[1]}
+noise v(outp,outn) vinp dec 25 {NOISE_BAND[0]} {NOISE_BAND[1]}
 setplot noise2
 let total = onoise_total
 echo "onoise_total = $&total"

@@ -13,6 +13,7 @@ LADDER_PORTS = ("inp", "inn", "g1p", "g1n", "g2p", "g2n", "g3p", "g3n", "g4p", "
                 "v1p", "v1n", "i2p", "i2n", "v3p", "v3n", "outp", "outn", "rref")
 STEP_US = 16 * common.CLOCK_NS * 1e-3       # one code a search step
 FRONT_START_US = 2.0                        # bias and ramp amplifier settled
+START_CODES = (1, 9, 16, 24)                # ramp start shown 20 ns after the ramp reset's release
 COMPARE_HZ = (10e3, 2e6)
 
 
@@ -166,19 +167,23 @@ def held_ramps(folder, vdd):
         ".control",
         "set num_threads=1",
         "save v(ramp) v(cref)",
-        f"tran 1n {stop:.4f}u",
+        f"tran 2n {stop:.4f}u",
     ]
     for code in model.CODES:
         at = FRONT_START_US + code * STEP_US + 13 * clock - 0.002
         lines += [f"meas tran held{code} find v(ramp) at={at:.4f}u",
                   f"meas tran cref{code} find v(cref) at={at:.4f}u"]
+    for code in START_CODES:
+        at = FRONT_START_US + code * STEP_US + 3 * clock + 0.020
+        lines.append(f"meas tran start{code} find v(ramp) at={at:.4f}u")
     lines += [".endc", ".end", ""]
     text = spice.run("\n".join(lines), folder, "held")
     held = [spice.measured(text, f"held{code}") for code in model.CODES]
     reference = [spice.measured(text, f"cref{code}") for code in model.CODES]
     if min(held) <= 0:
         raise spice.SimulationError("a held ramp sits at or below zero")
-    return model.Replica(tuple(model.WINDOW_S * cref / ramp for ramp, cref in zip(held, reference)))
+    starts = {code: spice.measured(text, f"start{code}") for code in START_CODES}
+    return model.Replica(tuple(model.WINDOW_S * cref / ramp for ramp, cref in zip(held, reference))), starts
 
 
 # COMPARATOR
@@ -237,9 +242,10 @@ def max_error_db(freq, transistor_db, model_db):
 
 def run():
     _, _, folder, vdd = spice.environment()
+    replica, starts = held_ramps(folder, vdd)
     blocks = model.Blocks(
         integrators=integrator_figures(folder, vdd),
-        replica=held_ramps(folder, vdd),
+        replica=replica,
         offset_v=comparator_offset(folder, vdd),
     )
     prediction = model.predict(blocks)
@@ -268,6 +274,7 @@ def run():
         int2_unity_mhz=unity[1] / 1e6,
         int2_q=blocks.integrators[1][prediction.code].q,
         int2_ota_gain_db=20 * np.log10(blocks.integrators[1][prediction.code].ota_gain),
+        **{f"ramp_start_mv_{code}": volts * 1e3 for code, volts in starts.items()},
     )
 
 

@@ -1,176 +1,123 @@
-Comparator kickback at the extreme codes
-========================================
+Comparator kickback on the held ramp
+====================================
 
-The StrongARM comparator compares the replica ramp (inp) with vref (inn). When the strobe rises, the input
-pair's channels form and the pair draws charge through both gates. The ramp node is driven by the ramp cell's
-cascoded mirror, a high impedance, and carries the replica bank at the code under test. vref reaches the
-comparator through 1 kOhm from the bench and is decoupled by a 73 um cap_cmim (about 8 pF), sized so that the
-kick moves both inputs alike. By capacitance the two nodes match near code 16 only, and the mismatch grows
-toward codes 0 and 31 with opposite signs.
+The StrongARM comparator decides the held ramp (inp) against cref (inn). The ramp integrates from edge 4 to
+edge 12 of each search step and then holds, so during the decision the ramp node is driven by nothing. cref is
+vref through the ramp cell's 12 kOhm onto a second replica bank, switched with the same code as the ramp's
+(spice/tuning.spice). When the strobe rises at edge 13 the PMOS input pair's channels form and draw charge
+through both gates. Neither node can return that charge within the decision, so it stays on them as a kick.
+Because both nodes carry a replica at the same code, with the same switch resistance in front of each group,
+the kick should move them alike at every code and for any reference source from 0 to 1 kOhm.
 
 Results
 -------
 
-The table gives, for each corner and code, the ramp time to vref from the release of ramp_rst, the ramp's move
-at the strobe for one code step, and the kick's effect on the decision. The threshold shift is the strobe time at
-which the decision turns, taken against the same comparator driven at zero impedance. The offset is that shift
-times the ramp's slope at the crossing. A negative offset means that the comparator reads the ramp high, so it
-decides "above" while the ramp is still that far below vref.
+Each row is one run at a corner, a code and a reference source. The held ramp is the free ramp without the
+test charge, 1 ns before the strobe. cref sat at 350.0 to 350.1 mV there in every run. The LSB is the held
+ramp's step for one code toward mid-scale, taken where the comparator decides. The kicks are the moves of
+each input from 1 ns before the strobe to 2 ns after the decision, and the difference is ramp less cref. The
+shift is the front end's threshold less that of the same comparator driven from stiff sources. A negative
+shift means that the comparator reads the ramp high.
 
-.. list-table:: Kickback on the decision, schematic
-   :header-rows: 1
+======  ====  ======  =========  =====  =========  =========  ==========  ========  ======  =======
+corner  code  source  held ramp  LSB    kick ramp  kick cref  difference  decision  shift   shift
+              (ohm)   (mV)       (mV)   (mV)       (mV)       (mV)        (ns)      (mV)    (LSB)
+======  ====  ======  =========  =====  =========  =========  ==========  ========  ======  =======
+typ     0     10      697.6      20.57  21.20      19.26      1.94        6.9       -0.163  -0.0079
+typ     0     1k      697.6      20.57  21.12      19.25      1.88        6.6       -0.163  -0.0079
+typ     16    10      349.1      10.84  11.67      10.92      0.75        6.6       -0.168  -0.0155
+typ     16    1k      349.0      10.84  11.63      10.97      0.66        6.6       -0.158  -0.0146
+typ     31    10      238.2      7.31   8.34       7.92       0.42        6.6       -0.141  -0.0193
+typ     31    1k      238.2      7.31   8.30       7.97       0.33        6.7       -0.132  -0.0181
+slow    0     10      575.1      19.78  14.86      13.28      1.58        9.9       -0.214  -0.0108
+slow    0     1k      575.0      19.78  14.95      13.29      1.66        10.5      -0.210  -0.0106
+slow    16    10      287.5      10.85  8.24       7.48       0.75        10.0      -0.198  -0.0183
+slow    16    1k      287.5      10.85  8.24       7.52       0.72        9.8       -0.200  -0.0185
+slow    31    10      196.0      7.34   5.90       5.43       0.48        10.0      -0.164  -0.0223
+slow    31    1k      196.0      7.34   5.91       5.45       0.46        9.8       -0.165  -0.0225
+fast    0     10      852.2      15.81  30.03      27.69      2.33        4.4       -0.132  -0.0084
+fast    0     1k      852.2      16.08  30.25      27.83      2.41        4.7       -0.138  -0.0086
+fast    16    10      430.6      10.81  16.35      15.52      0.84        4.5       -0.145  -0.0135
+fast    16    1k      430.5      10.81  16.31      15.51      0.80        4.4       -0.150  -0.0139
+fast    31    10      294.3      7.24   11.48      11.03      0.44        4.5       -0.124  -0.0171
+fast    31    1k      294.3      7.24   11.49      11.05      0.44        4.5       -0.126  -0.0175
+======  ====  ======  =========  =====  =========  =========  ==========  ========  ======  =======
 
-   * - Corner
-     - Code
-     - t_cross (ns)
-     - LSB at the strobe (mV)
-     - Threshold shift (ns)
-     - Offset (mV)
-     - Offset (LSB)
-   * - typ
-     - 0
-     - 258.0
-     - 19.29
-     - -2.62
-     - -3.56
-     - -0.185
-   * - typ
-     - 16
-     - 501.0
-     - 10.21
-     - -2.64
-     - -1.84
-     - -0.180
-   * - typ
-     - 31
-     - 728.5
-     - 7.40
-     - -1.70
-     - -0.82
-     - -0.110
-   * - slow
-     - 0
-     - 314.4
-     - 19.32
-     - -3.09
-     - -3.44
-     - -0.178
-   * - slow
-     - 16
-     - 611.1
-     - 10.23
-     - -3.22
-     - -1.84
-     - -0.180
-   * - slow
-     - 31
-     - 889.1
-     - 7.40
-     - -2.25
-     - -0.88
-     - -0.119
-   * - fast
-     - 0
-     - 208.4
-     - 19.21
-     - -2.27
-     - -3.83
-     - -0.199
-   * - fast
-     - 16
-     - 403.7
-     - 10.18
-     - -2.19
-     - -1.90
-     - -0.187
-   * - fast
-     - 31
-     - 586.4
-     - 7.39
-     - -1.27
-     - -0.76
-     - -0.103
+The stiff comparator's own threshold is -0.151 mV at typ, -0.161 mV at slow and -0.142 mV at fast, the same
+at every code and source. The search resolves both thresholds to 0.009 to 0.012 mV.
 
-The search resolves the strobe time to 0.02 ns, which is 0.03 mV at code 0 and 0.01 mV at code 31.
-
-- The comparator reads the ramp high at every code and corner. The offset falls from 3.4 to 3.8 mV at code 0 to
-  0.8 to 0.9 mV at code 31 as the replica grows, and it keeps its sign at code 31, where the replica (11.9 pF)
-  is larger than the decap. None of the three codes balances it.
-- In LSB the effect is nearly flat, -0.18 to -0.20 LSB at codes 0 and 16 and -0.10 to -0.12 LSB at code 31,
-  because the LSB in mV also falls with the capacitance.
-- Against vref the offset is the share by which the measured RC reads small: 1.0 to 1.1 % at code 0, 0.53 to
-  0.54 % at code 16 and 0.22 to 0.25 % at code 31. The loop then keeps a bit that it should clear, so the code
-  and the capacitance come out high and the cutoff low by that share.
-- A fixed trim of Rref at one code cannot remove the code-dependent part. Against code 16, the RC reads about
-  0.5 % further low at code 0 and 0.3 % less low at code 31, alike at all three corners.
-- The comparator's own threshold (the twin's) is -1.67 ns at typ, -2.51 to -2.55 ns at slow and -1.16 ns at fast,
-  the same at every code. It is the delay from the strobe source to the instant at which the pair samples, and it
-  shifts every code alike, so it is not part of the kick.
-
-The kick does not cancel at code 16 because the decision is made within about 3 ns of the strobe, while the
-switched units of the replica reach the ramp node through their switches with a time constant of roughly 2 ns.
-During the decision the ramp node is mostly the 16 fixed units, about half the decap. One hand run of the code-16
-deck at typ, with the strobe at the front end's threshold, shows this. One nanosecond after the strobe's source
-edge the ramp had risen 1.6 mV against 0.9 mV on vref, and the bottom plate of the 16-unit bit followed its top
-plate to about 90 %. The 1 kOhm on vref does little on this time scale (its time constant is 8 ns). The ramp
-keeps its charge afterwards (14 mV at 20 ns), which no longer matters once the latch has decided.
-
-For scale, the comparator's random offset under mismatch is 1.13 mV sigma at typ, 1.03 mV at slow and 1.28 mV
-at fast (comparator bench, 20 samples).
+- The kick shifts the decision by -0.12 to -0.21 mV at every corner, code and source, which is -0.008 to
+  -0.023 LSB. In LSB it is largest at code 31, where the LSB is smallest. Against the loop's systematic budget
+  of 0.3 LSB this is small.
+- The reference source no longer matters. Between 10 ohm and 1 kOhm the shift moves by at most 0.010 mV
+  (0.0012 LSB), about the search's resolution.
+- Both inputs rise by 5 to 30 mV, most at fast and at code 0, where the node is smallest and the supply highest.
+  The ramp rises 0.33 to 2.41 mV more than cref, 4 to 11 % of its kick. The ramp node also carries the ramp
+  cell's steering and reset devices, which cref does not.
+- The shift hardly follows that difference. Across the codes the difference changes three- to sixfold while the
+  shift changes by less than a third. The decision is made 4.4 to 10.5 ns after the strobe, which suggests that
+  most of the difference builds up after the latch has decided.
+- The LSB where the comparator decides is 15.8 to 20.6 mV at code 0, 10.8 to 10.9 mV at code 16 and 7.2 to
+  7.3 mV at code 31. The two sources agree within 2 %.
 
 Method
 ------
 
-One deck, benches/kick.sp, runs one code at one corner. It contains one copy of the loop's analog front end as
-in lpf_top: the ramp cell fed by a 10 uA NMOS sink copied from a bench reference, the replica bank at the code,
-the comparator, sg13g2_buf_2 on ramp_rst and on strobe, the estimated wire loads and its own vref network
-(0.35 V source, 1 kOhm, 73 um cap_cmim). The code lines and tune_en are static levels. Beside it, a twin
-comparator with its own strobe buffer sees a straight ramp from a voltage source and a stiff 0.35 V on inn, so
-neither of its inputs can take a kick.
+One deck, benches/kick.sp, runs one corner, code and reference source. It holds the loop's front end as in
+spice/tuning.spice without the logic: the bias cell feeding the ramp cell, the replica at the code on the ramp
+node, the twin replica on cref, the comparator and the ladder array for Rref, with every other port of the
+array at 0.35 V. vref comes from a 0.35 V source through reference_ohms onto the 73 um decap. Every logic line
+(tune_en, ramp_rst, plate_rst, hold, strobe and the five code bits) is driven by a bench source through
+sg13g2_buf_2, and each code line carries the gate load of the eight filter banks. The wire loads between the
+cells are those of lpf_top.
 
-- The ramp cell starts from its operating point with ramp_rst high, and one strobe pulse before the ramp sets
-  the latch as a previous step would. ramp_rst falls at 160 ns.
-- A first run with the strobe held off gives t_cross, the ramp's slope over 5 ns on either side of the crossing,
-  and the ramp's value at that instant. A second run at the neighbouring code toward mid-scale gives the move of
-  one code step at the same instant (the LSB column).
-- The twin's ramp is set to the front end's slope and crosses 0.35 V at the same instant.
-- Both strobe times are bisected at once between 40 ns before and 40 ns after the crossing, each decision read
-  125 ns after its strobe edge, as the logic reads it. The two ends must decide below and above, and the code on
-  the bus is checked in every run, or the deck stops with an error. Twelve halvings leave 0.02 ns.
-- The threshold shift is the front end's threshold less the twin's. Both see the same slope, so the comparator's
-  own delay and its slope dependence drop out.
+- The run starts from an operating point with both resets high and the previous step's strobe high, then runs
+  one step with edge 0 at 20 ns. strobe falls at edge 0, plate_rst at edge 2 and ramp_rst at edge 3. hold is
+  low from edge 4 to edge 12. strobe rises at edge 13 and the decision is read at edge 15.
+- A test charge from an ideal bench current source enters the ramp node during the hold, over 21 ns starting
+  10 ns after hold rises. It ends 30 ns before the strobe.
+- A second comparator with its own strobe buffer on the same strobe source is the reference. Its inputs come
+  from voltage sources at cref's level, so no kick can move them.
+- A free run gives the held ramp and cref. A run with 500 fC toward cref gives the held ramp's move per fC.
+- Both comparators are then bisected at once, the front end over the test charge and the stiff comparator over
+  its input offset, each over 20 mV either side of cref. The two ends must decide below and above, and twelve
+  halvings follow.
+- The front end's input is the ramp less cref 1 ns before the strobe, read from the nodes. At fast and code 0
+  the test charge also moves cref by about 1 mV, so the charge alone would not give the input.
+- The kicks come from the last run of the search, within 0.01 mV of the threshold. The decision is the instant
+  at which the latch's outputs (outp, outn) part by half the supply.
+- A last run at the neighbouring code with the same charge gives the LSB.
+- Every run checks the code on the bus and every measure. A failure stops the deck with an error.
 
-The twin stands in for the comparator bench as the reference. That bench drives both inputs through 1 kOhm into
-about 8 pF, so during the decision the kick still sits on both pins, and its ramp is a thousand times slower than
-the replica's, so its delay does not convert to this slope. We bisect two comparators rather than run a row of
-strobe copies side by side. Fourteen runs of one front end reach 0.02 ns, where a sweep at 0.25 ns steps over
-plus or minus 3 ns needs 25 copies in one run and would have missed the front end's thresholds, which lie 2.4 to
-5.8 ns before the crossing. The bisection checks its own span.
-
-An earlier version of the deck with a 0.1 ns time step and buffered code lines gave the same thresholds at typ,
-code 0, within one search step.
+The deck asks for KLU, which ran one step of the extracted front end about 40 times faster than the sparse
+solver. On a code-16 step at typ, with an earlier build of the cells, the two solvers gave the same held ramp
+and cref within 0.1 uV through the decision.
 
 Run
 ---
 
-All figures come from the schematics of the comparator, ramp and replica_bank cells, with the kit's SPICE for
-sg13g2_buf_2 and the estimated wire loads of lpf_top. They were made by::
+The figures come from one run of::
 
     make kick
 
-which runs ``signoff sim records/kick.toml kick --corner typ,slow,fast --at code=0,16,31 -j 2 --out build/kick``.
-records/kick.toml includes signoff/filter.toml and adds only the kick bench, so CI does not run it. The nine runs
-take about 6 CPU minutes on 2 cores. Each run prints code, t_cross_ns, slope_mv_ns, lsb_mv, threshold_ns,
-own_threshold_ns, resolution_ns, shift_ns, offset_mv and offset_lsb, and the tables land in build/kick/spec.
-Without ``--at`` the deck runs code 16.
+on the working tree after commit 1aec6d0. The target first builds every cell (``make all``), then runs ``signoff
+sim records/kick.toml kick --corner typ,slow,fast --at code=0,16,31 --at reference_ohms=10,1000 -j 2 --out
+build/kick``. records/kick.toml includes signoff/filter.toml and adds only the kick bench, so CI does not run
+it. filter.toml lists every drawn cell with its layout, so the bias, ramp, replica_bank, comparator and ladder
+cells were simulated from their extracted netlists. sg13g2_buf_2 is the kit's own SPICE. The 18 runs took 16
+minutes on 2 cores. An earlier run of the same command on the same cells gave the same figures in every digit.
+The deck's check of its measures was widened after the run, and a run by hand of the final deck on the same
+cells gave the same figures at typ, code 16 and 1 kOhm. Each run's deck and log are in build/kick/spec/kick.
+Without ``--at`` the deck runs code 16 from a 1 kOhm source.
+
+Each run prints code, held_mv, cref_mv, lsb_mv, decision_ns, kick_ramp_mv, kick_cref_mv, kick_mv,
+threshold_mv, stiff_threshold_mv, resolution_mv, shift_mv and shift_lsb.
 
 Not run
 -------
 
-- The corners slow_cold and the crossings, and any mismatch sample. The figures are nominal.
-- The loop's own timing at codes 0 and 31. Each code is strobed at its own crossing, so its slope differs from
-  the loop's 0.70 mV/ns at a 500 ns crossing (code 16 at typ is the exact case). The twin removes the slope's
-  effect on the comparator's own delay, but the kick's interaction with the slope is not separated.
-- Codes other than 0, 16 and 31, the closed loop on lpf_top, supply noise and extracted parasitics. The replica,
-  ramp and comparator are not drawn.
-- The effect on the final code and cutoff is estimated above from the offset, not simulated.
+- The corner slow_cold, the crossings and any mismatch sample. The figures are nominal. The comparator's random
+  offset is judged by its own bench.
+- Codes other than 0, 16 and 31, and the closed loop. The effect on the final code is judged from the shift,
+  not simulated.
+- Supply noise and a step that follows another step. Every run starts from an operating point.

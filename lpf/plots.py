@@ -84,15 +84,17 @@ def calibration_spread(run, crossings, out):
 
 def sequence(run, out):
     path = run / "spec" / "tune" / "typ" / "calibrate_sequence.txt"
-    time, (reset, ramp, vref, strobe, done, *bits) = spice.read_table(path, 10)
+    time, (reset, ramp, _, strobe, done, *rest) = spice.read_table(path, 12)
+    bits, (hold, reference) = rest[:5], rest[5:]
     vdd = float(np.max(reset))
     code = sum((np.asarray(level) > vdd / 2).astype(int) << bit for bit, level in enumerate(bits))
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(7.0, 5.0), sharex=True)
     upper.plot(time * 1e6, ramp, label="ramp")
-    upper.plot(time * 1e6, vref, label="vref")
+    upper.plot(time * 1e6, reference, label="cref")
     upper.set_ylim(0, 0.7)
     upper.set_ylabel("V")
     upper.legend(fontsize=8, loc="upper right")
+    middle.plot(time * 1e6, hold, label="hold")
     middle.plot(time * 1e6, strobe, label="strobe")
     middle.plot(time * 1e6, done, label="done")
     middle.plot(time * 1e6, reset, label="rst_n", linewidth=0.8)

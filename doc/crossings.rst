@@ -5,8 +5,8 @@ The four locked corners pair each process corner with its own end of supply, tem
 specification's ranges also allow the crossings below, where those ends meet the other way. Before the corners
 count as closed, the shortest bench of each block runs once at every crossing. These runs are kept out of CI.
 The crossings are corners of crossings/crossings.toml, which includes signoff/filter.toml, and `make crossings`
-runs the ota, ramp, startup, comparator and tune benches at all five and writes each bench's log and tables under
-build/crossings/. It also runs the five mismatch samples of the tune bench at fast_high_rc_cold.
+runs the ota, ramp, startup, comparator, tune and loop benches at all five and writes each bench's log and tables
+under build/crossings/. It also runs the five mismatch samples of the tune bench at fast_high_rc_cold.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +45,13 @@ build/crossings/. It also runs the five mismatch samples of the tune bench at fa
 Results
 -------
 
-The figures below come from one run of `make crossings` on commit a26acec with every cell drawn: the integrator,
-replica bank, ramp, comparator and bias all from their extracted layouts, with the loop's gain and offset trims
-in place (Rref 213.5 um, 18 fixed replica units). The limits are the specification's. The comparator's offset
-row is a sigma over mismatch samples on the extracted comparator alone (signoff/comparator.toml), so at the
-crossings the comparator bench prints its nominal figures only, which have no limit. Every block met every row at
-every crossing. The loop's code is within the 1 LSB limit everywhere, but at two crossings it is not the nearest.
+The figures below come from one run of `make crossings` on commit 221571f with every cell drawn and extracted:
+the integrator, ladder array, replica bank and its twin, ramp, comparator and bias. The loop integrates and
+holds, Rref is the ladder's ratio and the replica's fixed part is counted at typical. The limits are the
+specification's and the project's. The comparator's offset row is a sigma over mismatch samples on the extracted
+comparator alone (signoff/comparator.toml), so at the crossings the comparator bench prints its nominal figures
+only, which have no limit. Every block met every row at every crossing, and the loop returned the nearest code
+at all five.
 
 .. list-table:: Tune bench
    :header-rows: 1
@@ -58,38 +59,48 @@ every crossing. The loop's code is within the 1 LSB limit everywhere, but at two
    * - Crossing
      - Code
      - Nearest
+     - Loop shift (LSB)
      - Cutoff (MHz)
      - Idle current (mA)
    * - slow_cold
      - 10
      - 10
-     - 0.999
+     - +0.279
+     - 0.994
      - 3.67
    * - fast_hot_low
-     - 24
-     - 23
-     - 0.969
+     - 22
+     - 22
+     - -0.290
+     - 1.009
      - 8.32
    * - slow_low_rc_hot
-     - 24
-     - 23
-     - 0.970
+     - 22
+     - 22
+     - -0.229
+     - 1.01
      - 7.78
    * - slow_low_rc_cold
-     - 24
-     - 24
-     - 0.991
+     - 23
+     - 23
+     - -0.275
+     - 1.005
      - 4.72
    * - fast_high_rc_cold
      - 10
      - 10
-     - 1.000
+     - +0.241
+     - 0.996
      - 4.52
 
-At fast_hot_low and slow_low_rc_hot, the two hot crossings with low R and C, the loop returns 24 where 23 is
-nearest (0.969 and 0.970 MHz, 3 % low). Those are the crossings furthest from the four corners on which the
-gain and offset trims were fitted, and the loop's code error is 1 LSB there, the limit. The five mismatch samples
-at fast_high_rc_cold returned code 10, the nearest, in four samples and 9 in one (cutoffs 0.999 to 1.037 MHz).
+The loop shift is the distance of the loop's crossing from the filter's rounding point (positive is high). It
+stays within the 0.3 LSB row at every crossing, with the sign of the MIM corner: high with high R and C, low
+with low R and C, because the ramp node's capacitance that is not MIM counts more when the MIM is small. The
+five mismatch samples at fast_high_rc_cold all returned code 10, the nearest (cutoffs 0.9918 to 0.9937 MHz),
+with loop shifts of +0.033 to +0.313 LSB.
+
+The loop bench returned the same code with a 10 ohm and a 1 kOhm reference source at every crossing (10, 22, 22,
+23 and 10). The two sources moved the replica's crossing by 0.003 to 0.007 LSB.
 
 .. list-table:: OTA bench, worst slot and code
    :header-rows: 1
@@ -119,7 +130,8 @@ at fast_high_rc_cold returned code 10, the nearest, in four samples and 9 in one
      - 71.2
      - 65.3
 
-The differential loop's worst case is INT4 at code 31 everywhere, and the common-mode loop's worst is INT1 or INT4.
+The differential loop's worst case is INT4 at code 31 everywhere, and the common-mode loop's worst is INT1 or
+INT4. The integrator did not change, and neither did these figures.
 
 .. list-table:: Ramp, startup and comparator benches
    :header-rows: 1
@@ -129,40 +141,41 @@ The differential loop's worst case is INT4 at code 31 everywhere, and the common
      - Mirror ratio at vref
      - Bias settling after a step (us)
      - Comparator delay (ns)
-     - Kick on vref (mV pp)
+     - Kick on the input (mV pp)
    * - slow_cold
-     - 59.1
+     - 68.4
      - 1.0000
      - 0.95
      - 7.8
      - 11.1
    * - fast_hot_low
-     - 66.9
-     - 0.9988
+     - 69.8
+     - 0.9985
      - 1.34
      - 6.6
      - 18.1
    * - slow_low_rc_hot
-     - 69.2
-     - 1.0000
+     - 71.7
+     - 0.9999
      - 1.39
      - 8.9
      - 14.0
    * - slow_low_rc_cold
-     - 64.9
+     - 68.4
      - 1.0000
      - 0.96
      - 7.8
      - 13.0
    * - fast_high_rc_cold
-     - 53.4
+     - 63.7
      - 1.0000
      - 0.43
      - 4.0
      - 23.5
 
 The ramp loop needs 45 degrees and the bias 2 us after a step. The bias settles before the end of the 10 us
-supply ramp at every crossing (settle_us is 0).
+supply ramp at every crossing (settle_us is 0). At fast_hot_low the reset switch's leakage lowers the mirror
+ratio at vref to 0.9985 and lets the held ramp droop by about 0.26 mV in 125 ns, about 0.05 LSB.
 
 Misses found at the crossings and closed
 ----------------------------------------

@@ -5,9 +5,10 @@ The filter is a fully differential, fourth-order, 0.5 dB Chebyshev active-RC low
 of 1.00 MHz, built as a leapfrog ladder of four identical integrators on IHP SG13G2 (sg13_lv MOS, rppd resistors,
 cap_cmim capacitors). A successive-approximation loop measures the RC product of a replica capacitor bank against
 the 16 MHz clock after reset and sets one 5-bit code on all eight integrating banks, so the cutoff holds over
-process, supply and temperature. Every block is drawn, and the loop's gain (the reference resistor Rref) and
-offset (18 fixed units in the replica) are trimmed against the extracted filter, so that the search returns the
-code nearest 1.00 MHz at every corner.
+process, supply and temperature. Every block is drawn. The ramp integrates for exactly eight clocks and holds,
+Rref and every ladder resistor are chains of one rppd segment in one array, so the loop's gain is their ratio, and
+the replica's fixed part is 14 units and a trim unit of 0.78, counted at typical, which puts the search's
+decision half a code above the filter's.
 
 Pins
 ----
@@ -80,28 +81,36 @@ The loop runs once after each rising edge of rst_n. Times count from the first c
      - Event
    * - 0 to 63
      - 0 to 4 us
-     - tune_en high, ramp held in reset while the bias and the ramp amplifier settle
+     - tune_en, ramp_rst, plate_rst and hold high while the bias and the ramp amplifier settle
    * - 64 + 16 k
      - 4 + k us
-     - step k (k = 0 to 4) opens: trial bit 4 - k set, ramp in reset
+     - step k (k = 0 to 4) opens: trial bit 4 - k set, ramp and replica plates in reset, strobe low
+   * - 66 + 16 k
+     - 4.125 + k us
+     - plate_rst low: each group keeps only its own bit
+   * - 67 + 16 k
+     - 4.1875 + k us
+     - ramp_rst low: the ramp floats at 0 V
    * - 68 + 16 k
      - 4.25 + k us
-     - ramp released, charged by vref / Rref into the replica
+     - hold low: vref / Rref charges the replica
    * - 76 + 16 k
      - 4.75 + k us
-     - strobe high, the comparator decides ramp against vref
-   * - 78 + 16 k
-     - 4.875 + k us
-     - decision read: the bit stays set while the ramp is above vref
+     - hold high: the current is steered to vss and the ramp holds
+   * - 77 + 16 k
+     - 4.8125 + k us
+     - strobe high, the comparator decides the held ramp against its reference
    * - 79 + 16 k
      - 4.9375 + k us
-     - strobe low
+     - decision read: the bit stays set while the ramp is above the reference
    * - 144
      - 9 us
      - done high, tune_en low, the code holds until the next reset
 
-The window from ramp release to strobe is 8 clocks (500 ns), so the loop sets the code at which the replica's
-Rref C product crosses 500 ns.
+The ramp integrates for 8 clocks (500 ns) between the two edges of the hold line, so the loop sets the code at
+which the replica's Rref C product crosses 500 ns, whatever the comparator's decision time. The comparator's
+reference is vref through 12 kOhm onto a twin of the replica switched with the code, so its kick moves both
+inputs alike for any reference source from 0 to 1 kOhm.
 
 Characteristics
 ---------------

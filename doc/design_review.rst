@@ -254,3 +254,93 @@ of the tune bench at slow on the same build.
        extracted comparator's) and replica_steps. A planted layout fault (a replica b4 unit on the b3 plate) is
        caught by LVS.
      - signoff/ramp.toml, bias.toml, comparator.toml, replica_bank.toml
+
+Review of the drawn tuning loop
+-------------------------------
+
+The signed-off loop was read with its netlists, benches and layout scripts, and held-out runs were made on it:
+the tune bench with a 10 ohm reference source, a reset pulsed in the middle of the search and 16 mismatch samples
+at fast. Every locked row held, and the loop returned the nearest code at the four corners through a gain and
+offset trim fitted on them. The findings and the plan that followed were then reviewed once more by hand (S1,
+S2). The loop now integrates and holds, its reference sits on a twin of the replica, and Rref is drawn with the
+ladder from one unit segment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D4
+     - The rounding came from Rref and the fixed replica units fitted to the four corners, with the comparator's
+       decision time, its kick and the replica switches' Ron C folded in. At the two hot crossings with low R and
+       C the loop returned 24 where 23 was nearest.
+     - degrades code_error margin
+     - The ramp integrates for exactly eight clocks between the two edges of one hold line and then holds, so the
+       decision time and the slope drop out. Rref is the ladder's ratio (61.73 kOhm) and the replica's fixed
+       part is counted at typical (14 units and a trim unit of 0.78). The loop's distance from the rounding
+       point is now a figure: RESULT_LOOP. It misses its 0.3 LSB row at fast. Three attempts are recorded:
+       the first count of the fixed part (0.90 of a unit) gave -0.44 LSB at fast and +0.17 at slow; counting
+       it at typical gave -0.311 and +0.291; a half-size dummy on the hold switch, which cut the held ramp's
+       spread over the corners from 0.32 mV to 0.10 mV, gave ATTEMPT3. The rest is the ramp node's capacitance
+       that does not follow the MIM corner (about 2 units: the replica's wiring and switches, the comparator
+       gate, the ramp output and the wire), which moves the rounding point by about 0.1 LSB for each 10 % of
+       MIM, and the OTA's finite bandwidth at slow, which lowers the filter's cutoff by about 0.16 LSB more than
+       the replica sees. Both move with the corner, so no count at typical removes them. The row stays open in
+       signoff/pending with its best figure.
+     - tune bench (loop_error_lsb) at every corner; doc/crossings.rst; doc/mismatch.rst
+   * - D5
+     - The model was judged at its own code, and it returned one code below the transistor loop at typ and
+       slow_cold.
+     - blocks the model's use for calibration records
+     - The model's replica figures are the held ramps at every code, from one transient with the loop's own
+       sequence through kit buffers, against the comparator's reference. The model bench also runs the transistor
+       loop (bias, ramp, replica and twin, comparator, logic and Rref) and prints the difference of the two
+       codes, held at 0 by the row model_loop_code. RESULT_MODEL
+     - model bench (model_loop_code) at every corner
+   * - D6
+     - Rref was 18 segments with 36 contact heads while each ladder resistor was one device with two, so the
+       trim absorbed the heads' share at 25 C only, and drawing the ladder in segments would have lowered every
+       cutoff by about 2 %.
+     - degrades cutoff and code_error margin
+     - Every ladder resistor and Rref are chains of one rppd unit segment (w = 1 um, 12 um body) with one shorter
+       remainder, drawn as one array with every resistor's centroid at the array's centre and a dummy at each row
+       end (layout/ladder.tcl). The filter and the loop simulate it extracted. A planted fault (one segment of
+       r34p drawn as a dummy) is caught by LVS.
+     - signoff/ladder.toml (ladder_ratio, RESULT_LADDER)
+   * - D7
+     - With a 10 ohm reference source the loop returned 10 where 9 was nearest at slow and 25 where 24 was nearest
+       at fast, because the kick's balance depended on the source.
+     - degrades code_error margin
+     - The comparator's reference reaches it through 12 kOhm in the ramp cell onto a twin of the replica,
+       switched with the code, so that the kick meets the ramp node's own impedance at every code whatever the
+       source. A fixed 8 pF was tried first and failed (failures.rst, "First decision read high with a fixed
+       reference capacitor"). The kick record (make kick on 221571f) reads the ramp high by 0.12 to 0.20 mV (at
+       most 0.022 LSB) at codes 0, 16 and 31, and moves by at most 0.007 mV between the two sources.
+     - loop bench (reference_source_code) at every corner; doc/kick.rst (make kick)
+   * - D8
+     - A cleared bit's plate floated and was driven below vss at the next reset, and the charge that came back
+       depended on the search path.
+     - degrades code_error margin
+     - The replica is switched on its top side with every bottom plate at vss, and a plate-reset line connects
+       every group to the ramp node while the ramp is reset, so every group starts each ramp at 0 V whatever
+       its bit and the search path.
+     - model bench (ramp_start_mv at codes 1, 9, 16 and 24); replica_bank bench (replica_units_9,
+       replica_units_24)
+   * - S1
+     - With the plate reset released on the ramp reset's edge, the off switches' channel charge lands on the
+       floating ramp: 0.3 to 0.5 LSB.
+     - degrades code_error margin
+     - plate_rst falls at edge 2 and ramp_rst at edge 3, a clock apart, and the current starts at edge 4 when hold
+       falls, so the ramp reset absorbs the plate switches' charge and the ramp starts from rest.
+     - model bench (ramp_start_mv 20 ns after the ramp reset's release: RESULT_START)
+   * - S2
+     - Off replica units hung their plate parasitic (9 to 113 fF a group) on the ramp node, 0.35 LSB between slow
+       and fast.
+     - degrades code_error margin
+     - Top-side switches: an off group adds only its switches' junctions. The effective fixed units at codes 9 and
+       24 are held within 15.6 to 16.0 units at every corner.
+     - signoff/replica_bank.toml (replica_units_9, replica_units_24: RESULT_UNITS)

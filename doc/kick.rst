@@ -23,42 +23,42 @@ shift means that the comparator reads the ramp high.
 corner  code  source  held ramp  LSB    kick ramp  kick cref  difference  decision  shift   shift
               (ohm)   (mV)       (mV)   (mV)       (mV)       (mV)        (ns)      (mV)    (LSB)
 ======  ====  ======  =========  =====  =========  =========  ==========  ========  ======  =======
-typ     0     10      697.6      20.57  21.20      19.26      1.94        6.9       -0.163  -0.0079
-typ     0     1k      697.6      20.57  21.12      19.25      1.88        6.6       -0.163  -0.0079
-typ     16    10      349.1      10.84  11.67      10.92      0.75        6.6       -0.168  -0.0155
-typ     16    1k      349.0      10.84  11.63      10.97      0.66        6.6       -0.158  -0.0146
-typ     31    10      238.2      7.31   8.34       7.92       0.42        6.6       -0.141  -0.0193
-typ     31    1k      238.2      7.31   8.30       7.97       0.33        6.7       -0.132  -0.0181
-slow    0     10      575.1      19.78  14.86      13.28      1.58        9.9       -0.214  -0.0108
-slow    0     1k      575.0      19.78  14.95      13.29      1.66        10.5      -0.210  -0.0106
-slow    16    10      287.5      10.85  8.24       7.48       0.75        10.0      -0.198  -0.0183
-slow    16    1k      287.5      10.85  8.24       7.52       0.72        9.8       -0.200  -0.0185
-slow    31    10      196.0      7.34   5.90       5.43       0.48        10.0      -0.164  -0.0223
-slow    31    1k      196.0      7.34   5.91       5.45       0.46        9.8       -0.165  -0.0225
-fast    0     10      852.2      15.81  30.03      27.69      2.33        4.4       -0.132  -0.0084
-fast    0     1k      852.2      16.08  30.25      27.83      2.41        4.7       -0.138  -0.0086
-fast    16    10      430.6      10.81  16.35      15.52      0.84        4.5       -0.145  -0.0135
-fast    16    1k      430.5      10.81  16.31      15.51      0.80        4.4       -0.150  -0.0139
-fast    31    10      294.3      7.24   11.48      11.03      0.44        4.5       -0.124  -0.0171
-fast    31    1k      294.3      7.24   11.49      11.05      0.44        4.5       -0.126  -0.0175
+typ     0     10      696.9      20.60  21.14      19.21      1.93        6.7       -0.154  -0.0075
+typ     0     1k      696.9      20.61  21.11      19.30      1.81        6.8       -0.154  -0.0075
+typ     16    10      349.0      10.83  11.65      10.97      0.68        6.8       -0.158  -0.0146
+typ     16    1k      349.0      10.83  11.66      11.00      0.66        6.7       -0.156  -0.0144
+typ     31    10      238.3      7.30   8.32       7.90       0.42        6.6       -0.137  -0.0188
+typ     31    1k      238.2      7.30   8.32       7.98       0.33        6.8       -0.133  -0.0181
+slow    0     10      574.5      19.88  14.83      13.21      1.62        9.5       -0.199  -0.0100
+slow    0     1k      574.5      19.88  14.89      13.30      1.60        10.3      -0.202  -0.0102
+slow    16    10      287.5      10.84  8.17       7.56       0.61        9.7       -0.188  -0.0174
+slow    16    1k      287.4      10.84  8.17       7.57       0.61        10.0      -0.191  -0.0176
+slow    31    10      196.0      7.33   5.90       5.43       0.47        9.9       -0.162  -0.0221
+slow    31    1k      196.0      7.34   5.80       5.55       0.25        9.8       -0.155  -0.0211
+fast    0     10      851.7      16.32  30.07      27.78      2.29        4.6       -0.116  -0.0071
+fast    0     1k      851.7      16.31  29.94      27.70      2.23        4.4       -0.116  -0.0071
+fast    16    10      430.5      10.79  16.36      15.54      0.83        4.6       -0.136  -0.0126
+fast    16    1k      430.5      10.80  16.38      15.56      0.81        4.6       -0.140  -0.0130
+fast    31    10      294.4      7.23   11.50      11.05      0.45        4.6       -0.124  -0.0172
+fast    31    1k      294.4      7.24   11.59      11.12      0.47        5.0       -0.125  -0.0173
 ======  ====  ======  =========  =====  =========  =========  ==========  ========  ======  =======
 
 The stiff comparator's own threshold is -0.151 mV at typ, -0.161 mV at slow and -0.142 mV at fast, the same
-at every code and source. The search resolves both thresholds to 0.009 to 0.012 mV.
+at every code and source. The search resolves both thresholds to 0.008 to 0.017 mV.
 
-- The kick shifts the decision by -0.12 to -0.21 mV at every corner, code and source, which is -0.008 to
-  -0.023 LSB. In LSB it is largest at code 31, where the LSB is smallest. Against the loop's systematic budget
+- The kick shifts the decision by -0.12 to -0.20 mV at every corner, code and source, which is -0.007 to
+  -0.022 LSB. In LSB it is largest at code 31, where the LSB is smallest. Against the loop's systematic budget
   of 0.3 LSB this is small.
-- The reference source no longer matters. Between 10 ohm and 1 kOhm the shift moves by at most 0.010 mV
-  (0.0012 LSB), about the search's resolution.
+- The reference source no longer matters. Between 10 ohm and 1 kOhm the shift moves by at most 0.007 mV
+  (0.0010 LSB), under the search's resolution.
 - Both inputs rise by 5 to 30 mV, most at fast and at code 0, where the node is smallest and the supply highest.
-  The ramp rises 0.33 to 2.41 mV more than cref, 4 to 11 % of its kick. The ramp node also carries the ramp
+  The ramp rises 0.25 to 2.29 mV more than cref, 4 to 11 % of its kick. The ramp node also carries the ramp
   cell's steering and reset devices, which cref does not.
 - The shift hardly follows that difference. Across the codes the difference changes three- to sixfold while the
-  shift changes by less than a third. The decision is made 4.4 to 10.5 ns after the strobe, which suggests that
+  shift changes by less than a third. The decision is made 4.4 to 10.3 ns after the strobe, which suggests that
   most of the difference builds up after the latch has decided.
-- The LSB where the comparator decides is 15.8 to 20.6 mV at code 0, 10.8 to 10.9 mV at code 16 and 7.2 to
-  7.3 mV at code 31. The two sources agree within 2 %.
+- The LSB where the comparator decides is 16.3 to 20.6 mV at code 0, 10.8 mV at code 16 and 7.2 to 7.3 mV at
+  code 31. The two sources agree within 0.1 %.
 
 Method
 ------
@@ -100,15 +100,13 @@ The figures come from one run of::
 
     make kick
 
-on the working tree after commit 1aec6d0. The target first builds every cell (``make all``), then runs ``signoff
-sim records/kick.toml kick --corner typ,slow,fast --at code=0,16,31 --at reference_ohms=10,1000 -j 2 --out
-build/kick``. records/kick.toml includes signoff/filter.toml and adds only the kick bench, so CI does not run
-it. filter.toml lists every drawn cell with its layout, so the bias, ramp, replica_bank, comparator and ladder
-cells were simulated from their extracted netlists. sg13g2_buf_2 is the kit's own SPICE. The 18 runs took 16
-minutes on 2 cores. An earlier run of the same command on the same cells gave the same figures in every digit.
-The deck's check of its measures was widened after the run, and a run by hand of the final deck on the same
-cells gave the same figures at typ, code 16 and 1 kOhm. Each run's deck and log are in build/kick/spec/kick.
-Without ``--at`` the deck runs code 16 from a 1 kOhm source.
+on commit 221571f, with the ramp cell's dummy hold switch in place. The target first builds every cell (``make
+all``), then runs ``signoff sim records/kick.toml kick --corner typ,slow,fast --at code=0,16,31 --at
+reference_ohms=10,1000 -j 3 --out build/kick``. records/kick.toml includes signoff/filter.toml and adds only
+the kick bench, so CI does not run it. filter.toml lists every drawn cell with its layout, so the bias, ramp,
+replica_bank, comparator and ladder cells were simulated from their extracted netlists. sg13g2_buf_2 is the
+kit's own SPICE. The 18 runs took about 10 minutes on 3 cores. Each run's deck and log are in
+build/kick/spec/kick. Without ``--at`` the deck runs code 16 from a 1 kOhm source.
 
 Each run prints code, held_mv, cref_mv, lsb_mv, decision_ns, kick_ramp_mv, kick_cref_mv, kick_mv,
 threshold_mv, stiff_threshold_mv, resolution_mv, shift_mv and shift_lsb.

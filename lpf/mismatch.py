@@ -53,8 +53,8 @@ This file is written by ``make mismatch`` (``python3 -m lpf.mismatch``) and is n
 The tune bench calibrates the whole circuit at the slow corner (ss, 1.08 V, 85 C, high R and C) and
 the fast corner (ff, 1.32 V, -40 C, low R and C) with every drawn cell (integrator, ladder array,
 replica bank and its twin, ramp, comparator and bias) simulated from its extracted layout, once
-without mismatch and in {SAMPLES} fixed-seed mismatch samples at each. The run ended with status
-{status} (0 when every run gave its figures). The loop shift is the distance of the loop's crossing
+without mismatch and in {SAMPLES} fixed-seed mismatch samples at each. signoff sim ended with
+status {status} (not 0 when a run fails or a row is missed; a run that gave no figures is marked failed). The loop shift is the distance of the loop's crossing
 from the filter's rounding point, from the held ramps of the last two steps; positive means the loop
 sits high.
 

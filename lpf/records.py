@@ -124,9 +124,8 @@ def write_record(sweep_status, sweep_rows, mc_status, mc_rows):
 =============
 
 This file is written by ``make records`` (``python3 -m lpf.records``) and is not edited by hand.
-Every figure below comes from the model, built from block runs of the schematic cells and the
-extracted integrator at each condition; the transistor column is the filter's own AC at the
-model's code.
+Every figure below comes from the model, built from block runs of the extracted cells at each
+condition; the transistor column is the filter's own AC at the model's code.
 
 Calibrated cutoff over temperature and supply
 ---------------------------------------------

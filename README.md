@@ -12,18 +12,23 @@ only.
                    |                        |                            |
  inp/inn --[Rin]--> INT1 <--> INT2 <--> INT3 <--> INT4 --+--> outp/outn   |
                    ^  every integrator: ota + two banks  |                |
-                   |  code[4:0] to all eight banks        |               |
- clk, rst_n --> tune_sar (RTL in d_cosim) -- code --> replica_bank <-- ramp (vref/Rref, mirror, reset)
-                   ^ cmp    | strobe, ramp_rst, tune_en ---------^      |
-                   +---- comparator (StrongARM + NOR latch) <-- ramp, vref
+                   |  ladder array: every resistor and Rref from one rppd segment
+ clk, rst_n --> tune_sar (RTL in d_cosim) -- code --> replica_bank <-- ramp (vref/Rref, hold, reset)
+                  ^ cmp   | strobe, hold, ramp_rst, plate_rst --^        |
+                  +--- comparator (StrongARM + NOR latch) <-- ramp, cref <-- 12 kOhm + twin replica
  bias (constant-gm beta multiplier with start-up) --> 10 uA to the four OTAs and the ramp
 ```
 
-Every block is drawn. The search truncates, so the replica must sit half an LSB under the filter. On paper that
-is 16 fixed units against 16.5 in the filter banks, but the extracted replica carries parasitics on its ramp node
-that do not follow the MIM corner, and the filter banks' bit weights are not quite binary. The loop's gain
-(Rref, 213.5 um of rppd) and offset (18 fixed replica units) are therefore trimmed together, on the model's block
-runs at the four corners, so that the search returns the code nearest 1.00 MHz at every corner.
+Every block is drawn. The loop integrates and holds: the mirror current vref / Rref charges the replica for
+exactly eight clocks, set by the two edges of one hold line, and the comparator then decides the held ramp, so its
+decision time and the ramp's slope drop out. The replica is switched on its top side with every bottom plate at
+vss, its plates are reset before each ramp whatever the search path, and the comparator's reference reaches it
+through 12 kOhm onto a twin of the replica switched with the code, so that the kick meets the same impedance on
+both inputs for any reference source from 0 to 1 kOhm. Rref and every ladder resistor are chains of one rppd unit
+segment in one drawn array, so the loop's gain is their ratio (Rref is 61.73 kOhm, the 500 ns window over C_nom
+times the ladder's predistortion). The search truncates, so the replica sits half an LSB under the filter: its
+fixed part is 14 units and a trim unit of 0.78, counted at typical against the ramp node's capacitance that is not
+MIM.
 
 ## Results
 
@@ -151,14 +156,16 @@ The calibration at slow in 16 fixed-seed mismatch samples, with every cell extra
 | bias | xschem/bias.sch, layout/bias.tcl | vdd vss ib_ota1..4 ib_ramp |
 | ota | xschem/ota.sch (drawn inside the integrator) | inp inn outp outn sense cmgate vref ibias vdd vss |
 | bank | xschem/bank.sch (drawn inside the integrator) | top sw b0..b4 vss |
-| replica_bank | xschem/replica_bank.sch, layout/replica_bank.tcl | top b0..b4 vss |
-| ramp | xschem/ramp.sch, layout/ramp.tcl | vref ibias en rst ramp vdd vss |
+| replica_bank | xschem/replica_bank.sch, layout/replica_bank.tcl | top b0..b4 prst vss |
+| ramp | xschem/ramp.sch, layout/ramp.tcl | vref ibias en rst hold ramp sense cref vdd vss |
 | comparator | xschem/comparator.sch, layout/comparator.tcl | inp inn clk out vdd vss |
 | integrator | spice/integrator.spice, layout/integrator.tcl | inp inn outp outn topp topn sense cmgate vref ibias b0..b4 vdd vss |
-| filter | spice/filter.spice | inp inn outp outn vref ib1..4 b0..b4 vdd vss |
-| sar_logic | spice/sar_logic.spice | clk rst_n cmp code0..4 strobe ramp_rst tune_en done vdd vss |
+| ladder | spice/ladder.spice (written by lpf/ladder.py), layout/ladder.tcl | inp inn g1p g1n g2p g2n g3p g3n g4p g4n v1p v1n i2p i2n v3p v3n outp outn rref vss |
+| filter | spice/filter.spice | inp inn outp outn vref ib1..4 b0..b4 rref vdd vss |
+| sar_logic | spice/sar_logic.spice | clk rst_n cmp code0..4 strobe ramp_rst plate_rst hold tune_en done vdd vss |
+| tuning | spice/tuning.spice | vref ibramp rref clk rst_n done code0..4 vdd vss |
 | lpf_top | spice/lpf_top.spice | inp inn outp outn vref clk rst_n done code0..4 vdd vss |
-| tune_sar | rtl/tune_sar.sv | clk rst_n cmp, code[4:0] strobe ramp_rst tune_en done |
+| tune_sar | rtl/tune_sar.sv | clk rst_n cmp, code[4:0] strobe ramp_rst plate_rst hold tune_en done |
 
 The integrator's bank tops (topp, topn) leave the cell apart from the OTA outputs, and its common-mode sense
 apart from the CMFB gate (sense, cmgate), so that a bench can open the differential and the common-mode loop on
@@ -172,18 +179,20 @@ cell carries its extracted ones.
 
 | bench | kind | figures |
 |---|---|---|
-| tune | lpf/bench/tune.py | calibration transient of lpf_top with 500 kHz and 1 MHz tones, then AC of the filter at the codes that bracket the tone ratio and around the nearest code: code, ideal_code, code_error_lsb, f3db_mhz (the filter in lpf_top, from the tone ratio mapped through the AC family), ac_f3db_mhz, tone_code, idd_off_ma |
+| tune | lpf/bench/tune.py | calibration transient of lpf_top with 500 kHz and 1 MHz tones, then AC of the filter at the codes that bracket the tone ratio and around the nearest code: code, ideal_code, code_error_lsb, f3db_mhz (the filter in lpf_top, from the tone ratio mapped through the AC family), ac_f3db_mhz, tone_code, loop_error_lsb and loop_shift_lsb (the replica's crossing from the held ramps of the last two steps against the filter's exact code plus half a code), idd_off_ma |
 | noise | lpf/bench/noise.py | quiet calibration and three with the supply square (rising edge on the strobe, falling edge on the strobe, 25 ns later): code_shift_lsb |
 | ac | lpf/bench/ac.py | nearest code (predicted from mid-scale, then walked) and its neighbours: atten_2p5mhz_db, ripple_pp_db; noise_uvrms; recovery_us from every output at vdd |
 | psrr | lpf/bench/psrr.py | supply to differential output at the nearest code: psrr_dm_100khz_db |
 | chain | lpf/bench/chain.py | lpf_top from a 1 us supply ramp with rst_n at its end, then 250 kHz, 1 MHz and 2.5 MHz tones: done, code_error_lsb, f3db_mhz, tone_code_error_lsb, rejection_db |
 | ota | benches/ota.sp, lpf/bench/ota_post.py | every slot with its own load at codes 0 and 31, fed from the bias cell, Tian probes on the cell's port pairs (differential at the bank tops, common mode at sense/cmgate combined with the tops): ugbw_mhz, pm_deg and cmfb_pm_deg (worst of every unity crossing, unwrapped phase), tail and cascode Vsd |
-| ramp | benches/ramp.sp | pm_deg, mirror_ratio_0v, mirror_ratio_vref, rst_ohm, ramp_time_ns |
+| ramp | benches/ramp.sp | pm_deg, mirror_ratio_0v, mirror_ratio_vref, mirror_ratio_0v5, rst_ohm, ramp_time_ns, hold_step_mv, start_step_mv, droop_mv, cref_tau_ns |
+| loop | lpf/bench/loop.py | the tuning loop alone (bias, ramp, replica and twin, comparator, logic, Rref from the ladder array) calibrated from a 10 ohm and a 1 kOhm reference source: code_1k, code_10ohm, code_shift_lsb, replica crossings |
+| ladder | benches/ladder.sp | every chain's resistance in one DC run: ratio_error_pct against Rref (signoff/ladder.toml) |
 | startup | benches/startup.sp | settle_us from a 10 us supply ramp, settle_step_us from a supply step |
 | comparator | benches/comparator.sp | a slow triangle across vref: offset_mv, hysteresis_mv, delay_ns, kick_mv (signoff/comparator.toml) |
-| replica_bank | benches/replica_bank.sp | ramp-node capacitance at every code: lsb_ff, units_16, dnl_lsb (signoff/replica_bank.toml) |
+| replica_bank | benches/replica_bank.sp | ramp-node capacitance at every code: lsb_ff, units_16, dnl_lsb, fixed_units at codes 0, 9, 16, 24 and 31 (signoff/replica_bank.toml) |
 | sar_loop | benches/sar_loop.sp | comparator and logic against a bench ramp (`signoff sim` only) |
-| model | lpf/bench/model.py, lpf/model.py | integrators in their ladder slots at every code, replica ramp times, comparator offset, then the model against the filter's AC at the model's code: max_error_db, code, nearest_code, f3db_mhz |
+| model | lpf/bench/model.py, lpf/model.py | integrators in their ladder slots at every code, the replica's held ramp at every code with the loop's sequence, comparator offset, then the model against the filter's AC at the model's code and the model's code against the transistor loop's: max_error_db, code, nearest_code, loop_code, loop_code_error_lsb, f3db_mhz |
 | logic | lpf/bench/logic.py, tests/logic/ | cocotb bench of tune_sar around the model (cases in tests/cases/logic/) and the Icarus reset test: tests, failures, reset_unknown_outputs |
 | flow | lpf/bench/flow.py, flow/ | tune_sar through the stock OpenROAD flow for ihp-sg13g2, each corner timed alone with a 5 % derate: setup and hold slack at slow and fast, route_violations |
 | kick | benches/kick.sp, records/kick.toml | comparator kickback on the decision at codes 0, 16 and 31 (`make kick` only) |

@@ -11,6 +11,7 @@ import numpy as np
 from lpf import measure, model, spice
 
 CONFIG = "signoff/filter.toml"
+COMPARATOR_CONFIG = "signoff/comparator.toml"    # the comparator's bench lives with its own row
 OUT = spice.ROOT / "build" / "records"
 RECORD = spice.ROOT / "doc" / "model_records.rst"
 TEMPS = (-40, 25, 85)
@@ -22,9 +23,9 @@ SEED = 1
 REPLICA_TO_FILTER_SIGMA = 0.002           # MIM matching budget of the architecture note; no run gives it
 
 
-def simulate(bench, out, *options):
+def simulate(bench, out, *options, config=CONFIG):
     """One signoff sim of a bench; a failed run stops the record with its status."""
-    command = ["signoff", "sim", CONFIG, bench, "--out", str(out), *options]
+    command = ["signoff", "sim", config, bench, "--out", str(out), *options]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=spice.ROOT, capture_output=True, text=True)
     (Path(out) / f"{bench}.console").parent.mkdir(parents=True, exist_ok=True)
@@ -63,9 +64,11 @@ def mismatch_sigmas(jobs):
     corners = ",".join(MONTE_CARLO_CORNERS)
     status = 0
     sigmas = {}
-    for bench, figure, scale in (("ramp", "ramp_time_ns", None), ("comparator", "offset_mv", 1e-3)):
+    for bench, config, figure, scale in (("ramp", CONFIG, "ramp_time_ns", None),
+                                         ("comparator", COMPARATOR_CONFIG, "offset_mv", 1e-3)):
         out = OUT / bench
-        status |= simulate(bench, out, "--corner", corners, "--samples", str(MISMATCH_SAMPLES), "-j", str(jobs))
+        status |= simulate(bench, out, "--corner", corners, "--samples", str(MISMATCH_SAMPLES), "-j", str(jobs),
+                           config=config)
         for corner in MONTE_CARLO_CORNERS:
             values = [spice.printed_figures(folder / "run.log")[figure] for folder in run_folders(out, bench)
                       if folder.name.startswith(f"{corner}_sample_")]

@@ -165,6 +165,18 @@ def input_sources(tones_hz):
 CODE_LOADS_F = (0.45e-12, 0.9e-12, 1.8e-12, 3.5e-12, 7e-12)
 
 
+def loop_supports():
+    """The bias with its OTA outputs loaded, and the ladder array for Rref with every filter node at 0.35 V."""
+    return [
+        "xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias",
+        "vib_load vdd ib_load dc 0",
+        *(f"rib{k} ib{k} ib_load 1k" for k in range(1, 5)),
+        "xladder " + " ".join(["common"] * 18) + " rref 0 ladder",
+        "vcommon common 0 dc 0.35",
+        "cw_rref rref 0 100f",
+    ]
+
+
 def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, tones_hz=(), window_us=0.0,
               reference_ohms=REFERENCE_OHMS, loop_only=False):
     """Transient of the whole circuit from reset release to a held code.
@@ -204,18 +216,9 @@ def calibrate(folder, vdd, name="calibrate", supply_wave="", power_up_us=0.0, to
     if loop_only:
         loop = "xtuning"
         circuit = deck_head("calibration of the tuning loop", "sar_logic", "tuning") + f"""
-xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias
-vib_load vdd ib_load dc 0
-rib1 ib1 ib_load 1k
-rib2 ib2 ib_load 1k
-rib3 ib3 ib_load 1k
-rib4 ib4 ib_load 1k
 xtuning vref ibramp rref clk rst_n done code0 code1 code2 code3 code4 vdd 0 tuning
-xladder """ + " ".join(["common"] * 18) + f""" rref 0 ladder
-vcommon common 0 dc 0.35
 xdecap vref 0 cap_cmim w=73u l=73u m=1
-cw_rref rref 0 100f
-""" + "\n".join(f"cload{bit} code{bit} 0 {load:g}" for bit, load in enumerate(CODE_LOADS_F)) + "\n"
+""" + "\n".join(loop_supports() + [f"cload{bit} code{bit} 0 {load:g}" for bit, load in enumerate(CODE_LOADS_F)]) + "\n"
     else:
         loop = "xdut.xtuning"
         circuit = deck_head("calibration of the whole circuit", "filter", "sar_logic", "tuning", "lpf_top") + f"""

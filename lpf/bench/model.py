@@ -146,9 +146,7 @@ def held_ramps(folder, vdd):
     lines = [
         common.deck_head("replica held ramp over codes"),
         *common.supply_and_reference(vdd),
-        "xbias vdd 0 ib1 ib2 ib3 ib4 ibramp bias",
-        "vib_load vdd ib_load dc 0",
-        "rib1 ib1 ib_load 1k", "rib2 ib2 ib_load 1k", "rib3 ib3 ib_load 1k", "rib4 ib4 ib_load 1k",
+        *common.loop_supports(),
         f"ven en_src 0 dc {vdd}",
         "xbuf_en tune_en en_src vdd 0 sg13g2_buf_2",
         *sequence_source("ramp_rst", vdd, True, 3, 16),
@@ -159,9 +157,7 @@ def held_ramps(folder, vdd):
         "xreplica ramp b0 b1 b2 b3 b4 plate_rst 0 replica_bank",
         "xtwin cref b0 b1 b2 b3 b4 plate_rst 0 replica_bank",
         "xcompare ramp cref strobe cmp vdd 0 comparator",
-        "xladder " + " ".join(["common"] * 18) + " rref 0 ladder",
-        "vcommon common 0 dc 0.35",
-        "cw_ramp ramp 0 60f", "cw_cref cref 0 60f", "cw_rref rref 0 100f", "cw_cmp cmp 0 20f",
+        "cw_ramp ramp 0 60f", "cw_cref cref 0 60f", "cw_cmp cmp 0 20f",
     ] + code_sources(vdd) + [
         ".nodeset v(xbias.nbias)=0.5 v(xbias.pbias)=0.6",
         ".control",

@@ -32,79 +32,90 @@ MIM.
 
 ## Results
 
-Figures come from one clean-clone run of `.ci/run` on commit a26acec (`signoff run` on every configuration in
+Figures come from one clean-clone run of `.ci/run` on commit e6310ad (`signoff run` on every configuration in
 signoff/), at the four corners of the specification: typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 85 C, high R and
-C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C, low R and C). All six configurations (filter,
-integrator, ramp, bias, comparator and replica_bank) ended SIGNOFF PASS, and signoff/pending is empty. Mismatch
-rows use fixed seeds. Every drawn cell (integrator, replica bank, ramp, comparator and bias) is simulated from its
-extracted layout in every bench of the filter; signoff still labels the filter's rows "met on the schematic",
-because a configuration of kind models does not tell the two apart. The ladder resistors and the wiring between
-cells remain schematic. Each cell's own configuration judges the extracted cell alone. The datasheet,
+C), slow_cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C, low R and C). Six configurations (integrator,
+ladder, replica_bank, ramp, comparator and bias) ended SIGNOFF PASS. The filter's ended SIGNOFF OPEN: 31 of its
+32 rows are met and every planted fault is caught, and the open row, loop_error at fast, stands in
+signoff/pending with its best figure. Mismatch rows use fixed seeds. Every drawn cell (integrator, ladder array,
+replica bank and its twin, ramp, comparator and bias) is simulated from its extracted layout in every bench of the
+filter; signoff still labels the filter's rows "met on the schematic", because a configuration of kind models
+does not tell the two apart. The wiring between the cells remains an estimate. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the typical figure of every row beside its worst.
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
-| cutoff | 0.93 to 1.07 MHz | 1.014 MHz | slow | extracted cells |
-| cutoff_stretch | 0.96 to 1.04 MHz | 1.014 MHz | slow | extracted cells |
-| cutoff_mismatch | 0.93 to 1.07 MHz | 0.9874 MHz | typ sample 3 | extracted cells |
-| code_error | at most 1 LSB | 0 LSB | typ | extracted cells |
-| supply_noise_code | at most 1 LSB | 1 LSB | typ | extracted cells |
+| cutoff | 0.93 to 1.07 MHz | 0.9753 MHz | slow | extracted cells |
+| cutoff_stretch | 0.96 to 1.04 MHz | 0.9753 MHz | slow | extracted cells |
+| cutoff_mismatch | 0.93 to 1.07 MHz | 1.007 MHz | typ sample 4 | extracted cells |
+| code_error | at most 1 LSB | 1 LSB | slow | extracted cells |
+| supply_noise_code | at most 1 LSB | 0 LSB | every corner | extracted cells |
 | supply_current | at most 10 mA | 5.987 mA | typ | extracted cells |
 | attenuation | at least 36 dB | 40.12 dB | slow | extracted cells |
-| ripple | at most 1.5 dB | 0.7562 dB | slow_cold | extracted cells |
-| psrr | at least 40 dB | 55.61 dB | slow sample 8 | extracted cells |
-| function | at least 36 dB | 42.21 dB | slow | extracted cells |
-| ota_ugbw | at least 120 MHz | 130.2 MHz | slow_cold | extracted cells |
+| ripple | at most 1.5 dB | 0.998 dB | slow_cold | extracted cells |
+| psrr | at least 40 dB | 57.71 dB | slow sample 8 | extracted cells |
+| function | at least 36 dB | 42.16 dB | typ | extracted cells |
+| ota_ugbw | at least 120 MHz | 130.3 MHz | slow_cold | extracted cells |
 | ota_phase_margin | at least 60 deg | 63.62 deg | fast | extracted cells |
 | cmfb_phase_margin | at least 45 deg | 57.52 deg | fast | extracted cells |
-| ramp_phase_margin | at least 45 deg | 57 deg | fast | extracted cells |
-| bias_startup | at most 10 us | 0 us | typ | extracted cells |
-| model_agreement | at most 0.5 dB | 0.04297 dB | fast | model |
+| ramp_phase_margin | at least 45 deg | 62.19 deg | fast | extracted cells |
+| bias_startup | at most 10 us | 0 us | every corner | extracted cells |
+| model_agreement | at most 0.5 dB | 0.0732 dB | slow_cold | model |
 | logic_bench | at most 0 | 0 | typ | RTL |
-| logic_bench_ran | at least 1 | 127 | typ | RTL |
+| logic_bench_ran | at least 1 | 145 | typ | RTL |
 | logic_reset | at most 0 | 0 | typ | RTL |
-| flow_setup_slow | at least 0 ns | 40.77 ns | typ | routed logic |
-| flow_hold_slow | at least 0 ns | 0.6154 ns | typ | routed logic |
-| flow_setup_fast | at least 0 ns | 41.62 ns | typ | routed logic |
-| flow_hold_fast | at least 0 ns | 0.1984 ns | typ | routed logic |
+| flow_setup_slow | at least 0 ns | 41.08 ns | typ | routed logic |
+| flow_hold_slow | at least 0 ns | 0.6164 ns | typ | routed logic |
+| flow_setup_fast | at least 0 ns | 41.77 ns | typ | routed logic |
+| flow_hold_fast | at least 0 ns | 0.1963 ns | typ | routed logic |
 | flow_violations | at most 0 | 0 | typ | routed logic |
-| chain_done | at least 1 | 1 | typ | extracted cells |
-| chain_cutoff | 0.93 to 1.07 MHz | 1.014 MHz | slow | extracted cells |
-| chain_code_error | at most 1 LSB | 0 LSB | typ | extracted cells |
-| chain_code_match | at most 0.5 LSB | 0.009911 LSB | slow_cold | extracted cells |
+| chain_done | at least 1 | 1 | every corner | extracted cells |
+| chain_cutoff | 0.93 to 1.07 MHz | 0.9757 MHz | slow | extracted cells |
+| chain_code_error | at most 1 LSB | 1 LSB | slow | extracted cells |
+| chain_code_match | at most 0.5 LSB | 0.025 LSB | typ | extracted cells |
 | bias_startup_step | at most 2 us | 1.443 us | slow | extracted cells |
-| model_code_error | at most 1 LSB | 1 LSB | typ | model |
-| ramp_phase_margin | at least 45 deg | 57 deg | fast | extracted ramp alone |
-| bias_startup | at most 10 us | 0 us | typ | extracted bias alone |
+| model_code_error | at most 1 LSB | 1 LSB | slow | model |
+| loop_error | at most 0.3 LSB | **0.306 LSB, open** | fast | extracted cells |
+| reference_source_code | at most 0 LSB | 0 LSB | every corner | extracted cells |
+| model_loop_code | at most 0 LSB | 0 LSB | every corner | model against extracted cells |
+| ramp_phase_margin | at least 45 deg | 62.19 deg | fast | extracted ramp alone |
+| bias_startup | at most 10 us | 0 us | every corner | extracted bias alone |
 | comparator_offset | at most 1.6 mV | 0.8364 mV | typ, sigma of 20 samples | extracted comparator alone |
-| replica_steps | at most 0.25 LSB | 0.1573 LSB | fast | extracted replica_bank alone |
+| replica_steps | at most 0.25 LSB | 0.1213 LSB | fast | extracted replica_bank alone |
+| replica_units_9 | 15.6 to 16.0 units | 15.92 units | fast | extracted replica_bank alone |
+| replica_units_24 | 15.6 to 16.0 units | 15.68 units | slow | extracted replica_bank alone |
+| ladder_ratio | at most 0.1 % | 0.056 % | fast | extracted ladder alone |
+| ota_ugbw | at least 120 MHz | 133.5 MHz | slow_cold | extracted integrator alone |
 
-The rows from chain_done to model_code_error are the project's own, each held to the specification's limit or a
-budget of the architecture note; comparator_offset and replica_steps are judged on their cells alone. The
-calibrated codes are 16 at typ, 9 at slow, 10 at slow_cold and 24 at fast, the nearest code at every corner. In
-16 fixed-seed mismatch samples at slow, 10 return the nearest code and 6 the code above it
-([doc/mismatch.rst](doc/mismatch.rst)), and at two of the five crossings of the specification's ranges the loop
-also returns the code above the nearest ([doc/crossings.rst](doc/crossings.rst)), both within the 1 LSB limit.
-The model's own search returns one code below the loop at typ and
-slow_cold, because the model leaves out the comparator's kick, which reads the ramp about 0.2 LSB high. The
-worst integrator in every run is INT4 at code 31, which also drives the output load. Output noise from .noise on
-the filter with the extracted cells, 10 kHz to 10 MHz, is reported in the datasheet (no limit). ngspice has no
-periodic noise analysis, so the noise of the clocked loop is not included and the figure is an estimate for the
-filter with tuning off.
+The rows from chain_done to model_loop_code are the project's own, each held to the specification's limit or a
+budget of the architecture note. The last seven are judged on their cells alone. The calibrated codes are 15 at
+typ, 10 at slow, 10 at slow_cold and 23 at fast, the nearest code except at slow, where the filter's exact code
+lies 0.14 LSB under a rounding point and the loop sits 0.28 LSB high (9 is nearest, 0.975 MHz, within the limit).
+The loop's distance from the rounding point is 0.002 LSB at typ, +0.28 at slow and slow_cold and -0.306 at fast,
+because about 2 units of the ramp node's capacitance do not follow the MIM corner and the filter's cutoff follows
+the OTA's bandwidth ([doc/design_review.rst](doc/design_review.rst), D4). The loop returns the same code from a
+10 ohm and a 1 kOhm reference source at every corner and crossing, and the model's search returns the
+transistor loop's code at every corner. At the five crossings of the specification's ranges the loop returns
+the nearest code with at most 0.29 LSB of shift ([doc/crossings.rst](doc/crossings.rst)). In 16 fixed-seed
+mismatch samples, 5 at slow and 13 at fast return the nearest code and the rest one code off
+([doc/mismatch.rst](doc/mismatch.rst)). The worst integrator in every run is INT4 at code 31, which also drives
+the output load. Output noise from .noise on the filter with the extracted cells, 10 kHz to 10 MHz, is 110 to
+151 uVrms (no limit). ngspice has no periodic noise analysis, so the noise of the clocked loop is not included
+and the figure is an estimate for the filter with tuning off.
 
-The integrator takes 74,490 um2 (380 um by 196 um), the replica bank 25,271 um2, the ramp 19,612 um2, the bias
-7,899 um2 and the comparator 2,043 um2. Every cell passes DRC (zero errors in the kit's deck) and LVS. Five planted
-faults are caught: a half unit's top plate left open in the integrator (LVS), a replica b4 unit drawn on the b3
-plate (LVS), bits 3 and 4 of the code bus swapped at the filter (cutoff), the replica's MSB group drawn with 8
-units in schematic and layout alike (the model's code error, 8 LSB at slow) and the comparator read on the
-strobe's own edge in the logic (the cocotb bench). The whole run took 20 minutes 46 seconds on 8 cores (137 CPU
-minutes) from a clean clone, of which the filter's fault phase took 4 minutes. A second clean-clone run on commit
-4078326, after the bias and ramp scripts moved their shared rows to layout/rows.tcl, gave the same figures in
-every configuration in 19 minutes 58 seconds (133 CPU minutes).
+The integrator takes 74,490 um2 (380 um by 196 um), the replica bank 26,077 um2 (twice, with its twin on the
+comparator's reference), the ramp 21,598 um2, the ladder array 21,194 um2, the bias 7,899 um2 and the comparator
+2,043 um2. Every cell passes DRC (zero errors in the kit's deck) and LVS. Six planted faults are caught: a half
+unit's top plate left open in the integrator (LVS), a replica b4 unit drawn on the b3 group (LVS), one segment of
+a ladder resistor drawn as a dummy (LVS), bits 3 and 4 of the code bus swapped at the filter (cutoff), the
+replica's MSB group drawn with 8 units in schematic and layout alike (the model's code error) and the comparator
+read on the strobe's own edge in the logic (the cocotb bench). The whole run took 24 minutes 55 seconds on 8
+cores (128 CPU minutes) from a clean clone, of which the filter's fault phase took 8.5 minutes; the model records
+ran on two of the cores during part of it.
 
 ![Integrator layout](doc/integrator_layout.png)
 
-![Replica bank](doc/replica_bank_layout.png) ![Ramp](doc/ramp_layout.png)
+![Replica bank](doc/replica_bank_layout.png) ![Ramp](doc/ramp_layout.png) ![Ladder array](doc/ladder_layout.png)
 
 ![Comparator](doc/comparator_layout.png) ![Bias](doc/bias_layout.png)
 
@@ -124,28 +135,30 @@ Run the tests (pytest on the measurement code, then `signoff run` on every confi
 
     make check
 
-Run each block's shortest bench at the crossings of the specification's ranges (outside CI, about 20 minutes on
-six cores), with the results recorded in [doc/crossings.rst](doc/crossings.rst):
+Run each block's shortest bench at the crossings of the specification's ranges (outside CI, about 15 minutes on
+three cores), with the results recorded in [doc/crossings.rst](doc/crossings.rst):
 
     make crossings
 
 The records too long for CI use the model, built from block runs at each condition: the calibrated cutoff over
 temperature and supply, and a fixed-seed Monte Carlo of the calibration, written to
-[doc/model_records.rst](doc/model_records.rst) (about 60 CPU minutes). The comparator's kickback at the extreme
-codes is recorded in [doc/kick.rst](doc/kick.rst). Both records were made before the loop's cells were drawn and
-have not been rerun. The datasheet's curves are drawn from the last `signoff run` (build/signoff/filter):
+[doc/model_records.rst](doc/model_records.rst). The comparator's kickback on the held ramp at codes 0, 16 and 31,
+with a 10 ohm and a 1 kOhm reference source, is recorded in [doc/kick.rst](doc/kick.rst). The datasheet's curves
+are drawn from the last `signoff run` (build/signoff/filter):
 
     make records
     make kick
     make plots
 
 `make layout` draws every cell with its Magic script (layout/CELL.tcl, with the shared procedures of
-layout/draw.tcl), adds the resistor marker layer to its GDS, extracts it with Magic and merges each device's
+layout/draw.tcl and layout/rows.tcl; the ladder array reads its segments from spice/ladder.spice, which
+`python3 -m lpf.ladder spice/ladder.spice` writes), adds the resistor marker layer to its GDS, extracts it with Magic and merges each device's
 fingers into the netlist that the benches simulate (layout/merge_devices.py). Resistor segments stay as drawn,
-each with its contact heads, except in the integrator, whose folded resistors are merged. `make picture` renders doc/CELL_layout.png from each GDS.
+each with its contact heads, except in the integrator, whose folded resistors are merged. `make picture`
+renders doc/CELL_layout.png from each GDS.
 
-The calibration at slow in 16 fixed-seed mismatch samples, with every cell extracted, is recorded in
-[doc/mismatch.rst](doc/mismatch.rst) (about 10 minutes on three cores):
+The calibration at slow and at fast in 16 fixed-seed mismatch samples each, with every cell extracted, is
+recorded in [doc/mismatch.rst](doc/mismatch.rst) (about 15 minutes on three cores):
 
     make mismatch
 
@@ -195,7 +208,7 @@ cell carries its extracted ones.
 | model | lpf/bench/model.py, lpf/model.py | integrators in their ladder slots at every code, the replica's held ramp at every code with the loop's sequence, comparator offset, then the model against the filter's AC at the model's code and the model's code against the transistor loop's: max_error_db, code, nearest_code, loop_code, loop_code_error_lsb, f3db_mhz |
 | logic | lpf/bench/logic.py, tests/logic/ | cocotb bench of tune_sar around the model (cases in tests/cases/logic/) and the Icarus reset test: tests, failures, reset_unknown_outputs |
 | flow | lpf/bench/flow.py, flow/ | tune_sar through the stock OpenROAD flow for ihp-sg13g2, each corner timed alone with a 5 % derate: setup and hold slack at slow and fast, route_violations |
-| kick | benches/kick.sp, records/kick.toml | comparator kickback on the decision at codes 0, 16 and 31 (`make kick` only) |
+| kick | benches/kick.sp, records/kick.toml | the held loop's front end at codes 0, 16 and 31 with a 10 ohm and a 1 kOhm reference source: the kick on both inputs and the threshold shift it causes, against a stiff twin (`make kick` only) |
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Design notes are in
 [doc/design_review.rst](doc/design_review.rst), [doc/failures.rst](doc/failures.rst),

@@ -473,7 +473,13 @@ and compares the two codes.
   0.073 dB over the four corners (model bench, limit 0.5 dB).
 - The model's code equals the transistor loop's at every corner (15, 10, 10 and 23), and its own nearest code
   at typ, slow_cold and fast; at slow both the model and the loop return 10 where 9 is nearest.
-- RECORD_FIGURES
+- The calibrated cutoff over temperature (-40 to 85 C) and supply (1.08 to 1.32 V) at typical process stays
+  between 0.992 and 1.007 MHz in the model (codes 15 and 16), and the filter's own AC at those codes agrees
+  within 0.066 dB. A Monte Carlo of 1000 draws a corner from the mismatch of the ramp (0.52 to 0.53 % sigma) and
+  the comparator (0.78 to 0.90 mV sigma) lands every draw within 1 LSB of the nearest code and within 4 % of
+  1.00 MHz at typ, slow and fast. The nearest code comes in 67 % of the draws at typ, 17 % at slow and 93 % at
+  fast, where the loop's shift from the rounding point is 0.00, +0.28 and -0.31 LSB. Both records are in
+  model_records.rst (``make records`` on 9a5a416).
 
 Tuning logic
 ------------

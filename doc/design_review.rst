@@ -282,10 +282,11 @@ ladder from one unit segment.
      - The ramp integrates for exactly eight clocks between the two edges of one hold line and then holds, so the
        decision time and the slope drop out. Rref is the ladder's ratio (61.73 kOhm) and the replica's fixed
        part is counted at typical (14 units and a trim unit of 0.78). The loop's distance from the rounding
-       point is now a figure: RESULT_LOOP. It misses its 0.3 LSB row at fast. Three attempts are recorded:
+       point is now a figure: 0.002 LSB at typ, +0.281 at slow, +0.279 at slow_cold and -0.306 at fast in the
+       clean-clone run on e6310ad, and -0.29 to +0.28 at the five crossings. It misses its 0.3 LSB row at fast. Three attempts are recorded:
        the first count of the fixed part (0.90 of a unit) gave -0.44 LSB at fast and +0.17 at slow; counting
        it at typical gave -0.311 and +0.291; a half-size dummy on the hold switch, which cut the held ramp's
-       spread over the corners from 0.32 mV to 0.10 mV, gave ATTEMPT3. The rest is the ramp node's capacitance
+       spread over the corners from 0.32 mV to 0.10 mV, gave -0.306 and +0.281. The rest is the ramp node's capacitance
        that does not follow the MIM corner (about 2 units: the replica's wiring and switches, the comparator
        gate, the ramp output and the wire), which moves the rounding point by about 0.1 LSB for each 10 % of
        MIM, and the OTA's finite bandwidth at slow, which lowers the filter's cutoff by about 0.16 LSB more than
@@ -299,7 +300,8 @@ ladder from one unit segment.
      - The model's replica figures are the held ramps at every code, from one transient with the loop's own
        sequence through kit buffers, against the comparator's reference. The model bench also runs the transistor
        loop (bias, ramp, replica and twin, comparator, logic and Rref) and prints the difference of the two
-       codes, held at 0 by the row model_loop_code. RESULT_MODEL
+       codes, held at 0 by the row model_loop_code. In the run on e6310ad they agree at every corner (15, 10, 10
+       and 23), and the model's magnitude agrees with the transistors within 0.073 dB.
      - model bench (model_loop_code) at every corner
    * - D6
      - Rref was 18 segments with 36 contact heads while each ladder resistor was one device with two, so the
@@ -310,7 +312,7 @@ ladder from one unit segment.
        remainder, drawn as one array with every resistor's centroid at the array's centre and a dummy at each row
        end (layout/ladder.tcl). The filter and the loop simulate it extracted. A planted fault (one segment of
        r34p drawn as a dummy) is caught by LVS.
-     - signoff/ladder.toml (ladder_ratio, RESULT_LADDER)
+     - signoff/ladder.toml (ladder_ratio, 0.056 % at fast in the run on e6310ad)
    * - D7
      - With a 10 ohm reference source the loop returned 10 where 9 was nearest at slow and 25 where 24 was nearest
        at fast, because the kick's balance depended on the source.
@@ -336,11 +338,12 @@ ladder from one unit segment.
      - degrades code_error margin
      - plate_rst falls at edge 2 and ramp_rst at edge 3, a clock apart, and the current starts at edge 4 when hold
        falls, so the ramp reset absorbs the plate switches' charge and the ramp starts from rest.
-     - model bench (ramp_start_mv 20 ns after the ramp reset's release: RESULT_START)
+     - model bench (ramp_start_mv 20 ns after the ramp reset's release: -0.31 to -1.11 mV over codes 1, 9, 16 and
+       24 at the four corners in the run on e6310ad, a charge of about 4 fC whatever the search path)
    * - S2
      - Off replica units hung their plate parasitic (9 to 113 fF a group) on the ramp node, 0.35 LSB between slow
        and fast.
      - degrades code_error margin
      - Top-side switches: an off group adds only its switches' junctions. The effective fixed units at codes 9 and
        24 are held within 15.6 to 16.0 units at every corner.
-     - signoff/replica_bank.toml (replica_units_9, replica_units_24: RESULT_UNITS)
+     - signoff/replica_bank.toml (replica_units_9, replica_units_24: 15.68 to 15.92 units in the run on e6310ad)

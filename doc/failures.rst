@@ -371,3 +371,16 @@ Loss loop closed in the model's slot fixture
    One copy of the ladder array in each slot fixture closed the loss resistor of INT1 and INT4 from the output
    back into the input, so those slots measured Q near 1 and the model missed by 9.7 dB. Each slot now sits between
    two copies, one for its inputs and one for its outputs, and the model closes the loss loop as before.
+
+Rounding point that moves with the MIM corner
+   With the fixed part counted at typical, the loop's decision sits 0.28 LSB high at slow and 0.31 LSB low at
+   fast, against a 0.3 LSB row. About 2 units of the ramp node's capacitance are not MIM (the replica's wiring
+   and switches, the comparator's gate, the ramp output and the wire), so they count about 10 % more or less
+   against a unit when the MIM moves by 10 %, and the filter's cutoff falls with the OTA's bandwidth at slow,
+   which the replica does not see. Counting the fixed part at typical and a dummy on the hold switch brought fast
+   from -0.44 to -0.306 LSB. The row stays open; the next step is less non-MIM capacitance on the ramp node.
+
+Model records without the comparator's samples
+   make records asked signoff/filter.toml for the comparator's bench, which had moved to
+   signoff/comparator.toml with the offset row, so no sample ran and the record stopped. The records now take
+   that bench from its own configuration.

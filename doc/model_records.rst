@@ -2,9 +2,8 @@ Model records
 =============
 
 This file is written by ``make records`` (``python3 -m lpf.records``) and is not edited by hand.
-Every figure below comes from the model, built from block runs of the schematic cells and the
-extracted integrator at each condition; the transistor column is the filter's own AC at the
-model's code.
+Every figure below comes from the model, built from block runs of the extracted cells at each
+condition; the transistor column is the filter's own AC at the model's code.
 
 Calibrated cutoff over temperature and supply
 ---------------------------------------------
@@ -15,15 +14,15 @@ Typical process, every combination of temperature and supply. The runs ended wit
 ========  =======  ====  =======  ==================  ===================  ================
 temp (C)  vdd (V)  code  nearest  model cutoff (MHz)  transistor AC (MHz)  model error (dB)
 ========  =======  ====  =======  ==================  ===================  ================
--40       1.08     16    16       0.9983              0.9995               0.037
--40       1.2      16    16       0.9987              0.9999               0.037
--40       1.32     16    16       0.9989              1.0002               0.037
-25        1.08     16    16       0.9891              0.9888               0.036
-25        1.2      16    16       0.9894              0.9892               0.036
-25        1.32     16    16       0.9897              0.9894               0.036
-85        1.08     15    15       0.9988              1.0001               0.036
-85        1.2      15    15       0.9991              1.0004               0.035
-85        1.32     15    15       0.9993              1.0006               0.035
+-40       1.08     16    16       0.9917              0.9926               0.066
+-40       1.2      16    16       0.9920              0.9930               0.065
+-40       1.32     16    16       0.9923              0.9933               0.064
+25        1.08     15    15       1.0062              1.0068               0.066
+25        1.2      15    15       1.0065              1.0072               0.066
+25        1.32     15    15       1.0068              1.0074               0.065
+85        1.08     15    15       0.9952              0.9965               0.066
+85        1.2      15    15       0.9955              0.9969               0.066
+85        1.32     15    15       0.9957              0.9971               0.065
 ========  =======  ====  =======  ==================  ===================  ================
 
 Monte Carlo of the calibration
@@ -38,7 +37,7 @@ drawn code. The runs ended with status 0.
 ======  ==============  =================  =======  ======  =================  =====================  ==========  ==========
 corner  ramp sigma (%)  offset sigma (mV)  nearest  codes   code error 0/1/2+  cutoff min..max (MHz)  within 7 %  within 4 %
 ======  ==============  =================  =======  ======  =================  =====================  ==========  ==========
-typ     0.464           1.131              16       15..16  773/227/0          0.9894..1.0117         100.0 %     100.0 %
-slow    0.456           1.030              9        9..10   294/706/0          0.9776..1.0149         100.0 %     100.0 %
-fast    0.483           1.277              24       23..24  428/572/0          0.9930..1.0131         100.0 %     100.0 %
+typ     0.519           0.836              15       15..16  666/334/0          0.9842..1.0065         100.0 %     100.0 %
+slow    0.516           0.776              9        9..10   171/829/0          0.9757..1.0129         100.0 %     100.0 %
+fast    0.533           0.901              23       22..24  934/66/0           0.9837..1.0295         100.0 %     100.0 %
 ======  ==============  =================  =======  ======  =================  =====================  ==========  ==========

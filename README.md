@@ -111,7 +111,10 @@ a ladder resistor drawn as a dummy (LVS), bits 3 and 4 of the code bus swapped a
 replica's MSB group drawn with 8 units in schematic and layout alike (the model's code error) and the comparator
 read on the strobe's own edge in the logic (the cocotb bench). The whole run took 24 minutes 55 seconds on 8
 cores (128 CPU minutes) from a clean clone, of which the filter's fault phase took 8.5 minutes; the model records
-ran on two of the cores during part of it.
+ran on two of the cores during part of it. A second clean-clone run on commit 3538491, which adds the model
+records, the design review's figures and a shared helper of the loop benches, gave the same values in every
+configuration in 25 minutes 21 seconds (143 CPU minutes) with nothing else running, 9.5 minutes of it in the
+filter's fault phase, where the replica's MSB fault runs the model bench at four corners.
 
 ![Integrator layout](doc/integrator_layout.png)
 
